@@ -1,0 +1,47 @@
+* Start-up of the whole amplifier on slow and fast supply ramps from 0 V
+.include spice/lna_ind.spice
+.include spice/lna_core.spice
+.include spice/lna_rf.spice
+
+* SUPPLY THROUGH THE BOND WIRE
+Vsup vsup 0 pwl(0 0 10u {vdd})
+Lbond vsup vbond 1n
+Rbond vbond vdd 0.2
+
+* AMPLIFIER AT CODE 16, TERMINATED
+Xdut vdd 0 rfin rfout 0 0 0 0 vdd lna_rf
+Rsource rfin 0 50
+Rload rfout 0 50
+Cdet rfout 0 150f
+
+* Bench-only kick that drags the reference's PMOS gate down during the ramp, so the first run
+* shows the conducting state whatever the start-up branch does.
+Ikick xdut.xcore.xiref.gp 0 pwl(0 0 1u 20u 10u 20u 11u 0)
+
+.csparam vdd_final={vdd}
+.option method=gear reltol=1e-4
+.control
+save @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* FORCED START
+tran 10n 40u
+wrdata forced.dat @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+
+* 10 US RAMP
+alter @ikick[pwl] = [ 0 0 1e-6 0 ]
+tran 10n 40u
+wrdata ramp_10us.dat @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+
+* 1 MS RAMP
+let ramp = vector(4)
+let ramp[1] = 0
+let ramp[2] = 1e-3
+let ramp[3] = vdd_final
+alter @vsup[pwl] = ramp
+tran 1u 1.03m
+wrdata ramp_1ms.dat @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+.endc
+.end

@@ -1,0 +1,69 @@
+import sys
+
+import numpy as np
+
+from lna import measure
+from lna.testbench import BenchError, corner, fixture, idle, preamble, run, settle_control, tester_trim
+
+T0 = 290.0
+SOURCE_OHMS = 50.0
+BAND = (3.1e9, 6.0e9)
+
+
+
+def source(corner_temp):
+    """50 ohm source held at 290 K by dtemp (an instance temp= on a resistor is off by 300 K in ngspice 45)."""
+    return f"""Vs src 0 dc 0 ac 1
+Rsrc src rfin {SOURCE_OHMS:g} dtemp={T0 - 273.15 - corner_temp:.3f}
+Rload rfout 0 50
+"""
+
+
+def main():
+    env = corner()
+    reading_ma, result = tester_trim(env, env["dir"])
+    print(f"tester_idd_ma = {reading_ma:.4f}")
+    print(f"trim_code = {result.code}")
+
+    deck = "\n".join([
+        f"* noise at code {result.code}",
+        preamble(env),
+        fixture(result.code, ports=False),
+        source(env["temp"]),
+        ".control",
+        settle_control(),
+        "delete all",
+        "noise v(rfout) Vs lin 30 3.1g 6g 1",
+        "setplot noise1",
+        "set filetype=ascii",
+        "write noise.raw",
+        ".endc",
+        ".end",
+    ])
+    log = run(deck, env["dir"], "noise")
+    currents = idle(log)
+    freq, devices, total = measure.read_noise_contributions(env["dir"] / "noise.raw")
+    for name in ("rsrc", "rload"):
+        if name not in devices:
+            raise BenchError(f"no noise contribution of {name} in noise.raw")
+    nf = measure.noise_figure_db(total, devices["rsrc"], devices["rload"], T0)
+
+    # Per-device table at 3.1 GHz, shares of the amplifier's own noise
+    index = int(np.argmin(np.abs(freq - BAND[0])))
+    own = {name: psd[index] for name, psd in devices.items() if name not in ("rsrc", "rload")}
+    rows = measure.noise_table(own, sum(own.values()))
+    table = ["device,share_of_added_noise"] + [f"{name},{share:.5f}" for name, share in rows]
+    (env["dir"] / "noise_table.csv").write_text("\n".join(table) + "\n")
+
+    print(f"idd_ma = {currents['idd'] * 1e3:.4f}")
+    print(f"nf_max_db = {measure.band_max(freq, nf, *BAND):.4f}")
+    print(f"nf_3g1_db = {measure.at(freq, nf, BAND[0]):.4f}")
+    print(f"nf_6g_db = {measure.at(freq, nf, BAND[1]):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"noise bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,243 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HIERARCHY = ("spice/lna_ind.spice", "spice/lna_core.spice", "spice/lna_rf.spice")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+TESTER_TEMP = 27
+TESTER_VDD = 1.2
+RESET_CODE = 16
+NX = 8  # Q1 emitters over the one of QR
+
+# Supply ramp, then settling, both in seconds; the mean of the last microsecond is the idle state.
+RAMP = 10e-6
+SETTLE_END = 20e-6
+SETTLED_DRIFT = 1e-3
+OP_AGREEMENT = 0.01
+
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)", re.IGNORECASE)
+FATAL = re.compile(r"fatal|timestep too small|no convergence|simulation\(s\) aborted|"
+                   r"could not find|unknown subckt|cannot compute|error on line|undefined", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ENVIRONMENT
+
+def corner():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        if not (kit / name).is_file():
+            raise BenchError(f"kit OSDI model {kit / name} is missing")
+        lines.append(f"osdi {kit / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def preamble(env, temp=None, vdd=None):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in HIERARCHY]
+
+    # These follow the header, so the tester condition wins over the corner's.
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines.append(".option method=gear reltol=1e-4")
+    return "\n".join(lines)
+
+
+# CORNERS OUTSIDE SIGNOFF
+
+CELLS = ("lna_gain", "lna_bias", "lna_dac", "lna_iref", "lna_out", "lna_decap")
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+
+
+def standalone_corner(folder, name="tt", temp=None, vdd=None):
+    """Header and cell netlist of a locked corner without mismatch, for runs that signoff does not make."""
+    try:
+        corners = {each["name"]: each for each in tomllib.loads(LIMITS.read_text())["corner"]}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the corners of {LIMITS}: {error}") from error
+    if name not in corners:
+        raise BenchError(f"no corner {name} in {LIMITS}")
+    corner = corners[name]
+    process = corner["process"]
+    sections = (("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+                ("cornerRES.lib", f"res_{corner.get('res', 'typ')}"), ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}"),
+                ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}"), ("cornerDIO.lib", f"dio_{process}"))
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    temp = corner["temp"] if temp is None else temp
+    vdd = corner["vdd"] if vdd is None else vdd
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {name}, no mismatch"]
+    for library, section in sections:
+        if not (models / library).is_file():
+            raise BenchError(f"kit model file {models / library} is missing")
+        lines.append(f".lib {models / library} {section}")
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing: run make netlist first")
+        parts.append(path.read_text())
+    (folder / "cells.spice").write_text("\n".join(parts))
+    return {"header": folder / "header.spice", "netlist": folder / "cells.spice", "dir": folder, "name": name,
+            "temp": temp, "vdd": vdd, "seed": ""}
+
+
+# FIXTURE
+
+def trim_pins(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} outside 0..31")
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
+
+
+def fixture(code, ports=True):
+    """Bond-wired supply ramp, the amplifier at a static code, and the detector load."""
+    text = f"""
+Vsup vsup 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})
+Lbond vsup vbond 1n
+Rbond vbond vdd 0.2
+Xdut vdd 0 rfin rfout {trim_pins(code)} lna_rf
+Cdet rfout 0 150f
+"""
+    if ports:
+        text += """V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+"""
+    return text
+
+
+CORE = "@q.xdut.xcore.xgain.xq1.qnpn13g2[ic]"
+REPLICA = "@q.xdut.xcore.xbias.xqr.qnpn13g2[ic]"
+
+
+def settle_control(voltages=None):
+    """Ramp from 0 V and measure the idle currents, then solve the operating point for comparison.
+
+    voltages maps a measure name to a node voltage averaged over the same settled window.
+    """
+    voltages = voltages or {}
+    window = (SETTLE_END - 2e-6, SETTLE_END - 1e-6, SETTLE_END)
+    extra = "".join(f"meas tran {name} avg {node} from={window[1]} to={window[2]}\n"
+                    for name, node in voltages.items())
+    return f"""save i(vsup) {CORE} {REPLICA} {' '.join(voltages.values())}
+tran 10n {SETTLE_END} 0
+meas tran idd_early avg i(vsup) from={window[0]} to={window[1]}
+meas tran idd_tran avg i(vsup) from={window[1]} to={window[2]}
+meas tran core_tran avg {CORE} from={window[1]} to={window[2]}
+meas tran replica_tran avg {REPLICA} from={window[1]} to={window[2]}
+{extra}op
+let idd_op = i(vsup)
+let core_op = {CORE}
+let replica_op = {REPLICA}
+print idd_op core_op replica_op
+"""
+
+
+# RUNNING
+
+def run(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice did not finish in 600 s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {folder / name}.log")
+    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    if bad:
+        raise BenchError(f"{name}: {bad[0].strip()} (see {folder / name}.log)")
+    return log
+
+
+def values(log, names):
+    found = {}
+    for line in log.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    for name, value in found.items():
+        if value != value or abs(value) == float("inf"):
+            raise BenchError(f"{name} is {value}")
+    return found
+
+
+def idle(log):
+    """Supply, core and replica currents (A) of a settled transient, checked against the operating point."""
+    found = values(log, ["idd_early", "idd_tran", "core_tran", "replica_tran", "idd_op", "core_op", "replica_op"])
+    idd, core, replica = -found["idd_tran"], found["core_tran"], found["replica_tran"]
+    if abs(found["idd_early"] - found["idd_tran"]) > SETTLED_DRIFT * abs(found["idd_tran"]):
+        raise BenchError(f"supply current still moving at {SETTLE_END * 1e6:g} us "
+                         f"({-found['idd_early'] * 1e3:.4f} then {idd * 1e3:.4f} mA)")
+    for label, tran, op in (("supply", idd, -found["idd_op"]), ("core", core, found["core_op"]),
+                            ("replica", replica, found["replica_op"])):
+        if tran <= 0 or abs(op - tran) > OP_AGREEMENT * tran:
+            raise BenchError(f"{label} current of the operating point {op * 1e3:.4f} mA differs from "
+                             f"the settled transient {tran * 1e3:.4f} mA by more than 1%")
+    return {"idd": idd, "core": core, "replica": replica}
+
+
+# TESTER TRIM
+
+def tester_trim(env, folder):
+    """Reset-code supply current at 27 C and 1.2 V with the corner's process and this sample's mismatch."""
+    from lna import trim
+
+    deck = "\n".join([
+        "* tester reading at the reset code",
+        preamble(env, temp=TESTER_TEMP, vdd=TESTER_VDD),
+        fixture(RESET_CODE),
+        ".control",
+        settle_control(),
+        ".endc",
+        ".end",
+    ])
+    currents = idle(run(deck, folder, "tester"))
+    reading_ma = currents["idd"] * 1e3
+    try:
+        result = trim.trim(reading_ma)
+    except trim.TrimError as error:
+        raise BenchError(f"trim procedure rejected the tester reading: {error}") from error
+    return reading_ma, result
