@@ -34,29 +34,44 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 clean:
 	rm -f $(LEAVES:%=$(NETLIST_DIR)/%.spice) $(LEAVES:%=$(NETLIST_DIR)/%.log)
 
-# TRIM, STIMULUS, BENCHES
-# PYTHON is the interpreter that has numpy and pytest (the CI script installs both).
-PYTHON ?= python3
+# PYTHON
+# A local environment with the packages the project imports; signoff's benches find it on PATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: trim-constants stimulus code-sweep sim test check
+.PHONY: setup trim-constants stimulus code-sweep operating-point sim test check
 
-trim-constants: netlist
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	touch $@
+
+# GENERATED FILES AND SWEEPS
+trim-constants: setup netlist
 	$(PYTHON) -m lna.trim_constants
 
-stimulus:
+stimulus: setup
 	$(PYTHON) -m lna.stimulus benches/uwb_pulse.inc
 
-code-sweep: netlist
+code-sweep: setup netlist
 	$(PYTHON) -m lna.code_sweep
 
-sim: netlist
+operating-point: setup netlist
+	$(PYTHON) -m lna.operating_point --corner tt
+	$(PYTHON) -m lna.operating_point --corner slow_cold --code 11
+
+# BENCHES AND SIGN-OFF
+sim: setup netlist
 	signoff sim signoff/lna.toml pulse --corner tt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off, then the list of what is still open.
-check: netlist test
+check: setup netlist test
 	signoff run signoff/lna.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -5,7 +5,7 @@ The plan was given, with the requirements, to reviewers who had no part in it. T
 concrete cases through it by hand and reported only faults they could show. A second set of
 cases came later from a reading of the plan and the specification, with nothing simulated.
 The table keeps each finding, what the design does about it and the run that covers it.
-"First cut" marks a fix that is built but whose run is not yet clean at every corner. Rows
+Figures are from the schematic, from the runs named in the last column. Rows
 that are still open stand in ``signoff/pending``.
 
 Findings on the plan
@@ -32,32 +32,39 @@ Findings on the plan
    * - R2
      - About 7 mA at 1 to 2 mA an emitter cannot meet Rf (Rs + RE + 1/gm) = 50^2.
      - serious
-     - Q1 has 8 emitters at 1.1 mA each, 9 mA of core. Rf is 281 ohm and Rs 1.4 ohm, most of
-       it contact. RE is 3.6 ohm and 1/gm with high injection about 3.7 ohm, so the emitter
-       side is 8.7 ohm against the 8.9 ohm that Rf asks for.
-     - rf bench ``core_ma`` and ``idd_ma`` at tt; the code sweep in the README prints VBE
-       and core current per code.
+     - Q1 has 8 emitters at 1.13 mA each, 9.0 mA of core, and the supply takes 10.2 mA at
+       tt. Rs is 1.4 ohm, most of it contact, RE 3.6 ohm and 1/gm 4.0 ohm, so the emitter
+       side is 9.0 ohm. Rf is 294 ohm (see R3), which asks for 8.5 ohm, and S11 is -10.7 dB.
+     - ``make operating-point`` prints the current per emitter and the emitter-side sum
+       against 50^2/Rf; rf bench ``core_ma`` and ``idd_ma``.
    * - R3
      - The S21 budget had wrong terms and a centre of 12.1 dB, and the worst crossing of low
        rppd with slow HBT at -20 C was not a CI corner.
      - serious
-     - Lf (3.5 nH) lifts the top of the band and the slow corners pair low rppd with slow
-       HBT. The centre at tt is 0.3 to 0.4 dB under 13.0 dB after the stabiliser was made
-       strong enough for code 31 (see ``doc/failures.rst``), so this finding is still open.
-     - rf bench ``s21_4g5_db`` at five corners with 10 samples.
+     - Lf (3 nH) lifts the top of the band and the slow corners pair low rppd with slow HBT.
+       Rf is 294 ohm, above the planned 255 to 285 ohm, to make up the stabiliser's and the
+       bias's loss. The centre at tt is 12.88 dB. The row still misses at slow_hot and
+       slow_cold under mismatch (worst 11.11 dB), because the corner and mismatch spread is
+       3.2 dB against a 3 dB window.
+     - rf bench ``s21_4g5_db`` at five corners with 10 samples;
+       ``doc/attempts/s21_4g5_trimmed.rst``.
    * - R4
      - K falls roughly as 1/gm, so a stage sized at the trimmed code is unstable at codes 16
        and 31 at fast_cold.
      - serious
-     - Rst with Cst is sized at code 31, fast_cold (K 1.03 there in a sweep on the schematic).
-       K and delta are taken at codes 0, 16, 31 and the trimmed code.
+     - Rst (100 ohm) with Cst (0.17 pF) is sized at code 31, fast_cold, where K is 1.06
+       nominal and 1.014 in the worst sample. K and delta are taken at codes 0, 16, 31 and
+       the trimmed code, and the bench prints the code of the worst.
      - rf bench ``k_min``, ``k_min_code``, ``delta_max`` at five corners.
    * - R5
      - The noise budget left out the (1 + 1/S21)^2 factor and the kit's base resistance, and
        a source at 85 C would hide 0.4 dB.
      - serious
      - The source is held at 290 K with ``dtemp`` and the output termination's noise is taken
-       out, both from the per-device ``.noise`` output. Rb is 5.2 kohm.
+       out, both from the per-device ``.noise`` output. Rb is 2.0 kohm, not 5 kohm, because
+       the base current's drop across a larger Rb takes the DAC out of saturation at
+       slow_hot; its share of the added noise is 2.3% at tt. NF is 3.75 dB at tt and
+       4.89 dB at slow_hot.
      - noise bench at five corners; it writes ``noise_table.csv`` with each device's share.
    * - R6
      - A pulse run from power-up at a 5 ps maximum step over 15 us takes hours.
@@ -68,8 +75,10 @@ Findings on the plan
    * - R7
      - Self-heating puts the core about 6% above N times the replica.
      - minor
-     - The ratio is printed. With the kit's models the electrothermal error at tt is under 1%,
-       and mismatch (the kit draws 10% of emitter area a device) dominates it.
+     - The ratio is printed. The electrothermal error is 2.9% at tt and 8.1% at fast_cold
+       without mismatch. Mismatch dominates it (the kit draws a 10% emitter-area spread for
+       every HBT): -10% to +16% over 10 samples at tt. The tester trim takes it out of the
+       core current, and the DAC's range is spent on it.
      - rf bench ``mirror_error_pct``, 10 samples at five corners.
    * - R8
      - Charge sharing on a code change dips the DAC gate line and the core with it.
@@ -99,13 +108,16 @@ Findings on the plan
    * - R12
      - The DAC's VSD(sat) is not under 100 mV at -20 C in moderate inversion.
      - minor
-     - The units are in weak inversion (W/L = 360 a unit, IC under 0.3).
-     - DAC design runs at slow_cold; rf bench at slow_cold.
+     - The units are in weak inversion (W/L = 360 a unit, inversion coefficient 0.22 at tt
+       and 0.30 at slow_cold). Lowering Rb to 2 kohm keeps X at 0.95 V at slow_cold, which
+       leaves the units 124 mV at the slow corner's trimmed code.
+     - ``make operating-point`` at slow_cold prints ``dac_vsd_mv``; rf bench at slow_cold.
    * - R13
      - L2's Q = 10 loss drops 70 to 80 mV.
      - minor
-     - Restated. L2 is 3.5 nH with 9.9 ohm of series loss, about 90 mV at 9 mA.
-     - Operating point at slow_cold.
+     - Restated. L2 is 3.5 nH with 9.9 ohm of series loss, about 90 mV at 9 mA. Q1 keeps
+       VCE of 1.0 V at slow_cold.
+     - ``make operating-point`` at slow_cold prints ``vce_q1_v``.
    * - R14
      - The trim range was quoted the wrong way round.
      - minor

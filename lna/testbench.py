@@ -141,7 +141,7 @@ CORE = "@q.xdut.xcore.xgain.xq1.qnpn13g2[ic]"
 REPLICA = "@q.xdut.xcore.xbias.xqr.qnpn13g2[ic]"
 
 
-def settle_control(voltages=None):
+def settle_control(voltages=None, saves=()):
     """Ramp from 0 V and measure the idle currents, then solve the operating point for comparison.
 
     voltages maps a measure name to a node voltage averaged over the same settled window.
@@ -150,7 +150,7 @@ def settle_control(voltages=None):
     window = (SETTLE_END - 2e-6, SETTLE_END - 1e-6, SETTLE_END)
     extra = "".join(f"meas tran {name} avg {node} from={window[1]} to={window[2]}\n"
                     for name, node in voltages.items())
-    return f"""save i(vsup) {CORE} {REPLICA} {' '.join(voltages.values())}
+    return f"""save i(vsup) {CORE} {REPLICA} {' '.join(voltages.values())} {' '.join(saves)}
 tran 10n {SETTLE_END} 0
 meas tran idd_early avg i(vsup) from={window[0]} to={window[1]}
 meas tran idd_tran avg i(vsup) from={window[1]} to={window[2]}

@@ -27,6 +27,12 @@ def test_nominal_reading_gives_reset_code():
     assert result.core_ma == pytest.approx(9.0, abs=1e-12)
 
 
+def test_design_constants_centre_the_reset_code():
+    # The typical-corner run behind trim/constants.json reads back as code 16.
+    constants = load_constants(ROOT / "trim" / "constants.json")
+    assert trim(constants.idd_reset_ma, constants).code == 16
+
+
 def test_high_reading_lowers_code():
     result = trim(NOMINAL * 1.10, CONSTANTS)
     assert result.exact_code == pytest.approx(64 / 1.10 - 48, abs=1e-9)

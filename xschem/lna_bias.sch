@@ -194,6 +194,43 @@ spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l37 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1200 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {fold of the Rb chain} 1180 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=Cwire_n1
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 1800 170 0 0 {name=l100 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1800 230 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 200 0 0 {name=Cwire_n2
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 2100 170 0 0 {name=l102 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 2100 230 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 200 0 0 {name=Cwire_n3
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 2400 170 0 0 {name=l104 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 2400 230 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2700 200 0 0 {name=Cwire_n5
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 2700 170 0 0 {name=l106 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 2700 230 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 200 0 0 {name=Cwire_n6
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 3000 170 0 0 {name=l108 sig_type=std_logic lab=N6}
+C {lab_pin.sym} 3000 230 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3300 200 0 0 {name=Cwire_n7
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 3300 170 0 0 {name=l110 sig_type=std_logic lab=N7}
+C {lab_pin.sym} 3300 230 0 0 {name=l111 sig_type=std_logic lab=VSS}
+T {links between the Rb units} 1780 260 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=Cplate_cbx
 model=cparasitic
 C=6f
