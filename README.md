@@ -23,20 +23,20 @@ reference feeds. A tester reads the supply current once at the reset code (16) a
 
 ## Results
 
-All figures are from the schematic (netlists of the xschem leaves, estimated wire loads), after
-the tester trim, from `signoff sim signoff/lna.toml BENCH --corner CORNER` on the present
-design. Worst corner means the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold.
-Nothing is extracted yet.
+All figures are from the schematic (netlists of the xschem leaves, with estimated wire and
+plate loads), after the tester trim, from one whole `signoff run signoff/lna.toml` on the
+present design. Worst corner is the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold;
+rows with samples take 10 fixed-seed mismatch samples at each. Nothing is extracted yet.
 
-| Figure | Limit | tt | Worst corner | Run |
+| Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S21, least over 3.1 to 6 GHz | >= 10 dB | 12.21 dB | 10.45 dB, slow_hot sample | rf |
-| S11, greatest over 3.1 to 6 GHz | <= -6 dB | -10.74 dB | -10.27 dB, fast_hot sample | rf |
-| Rollett K, least, 0.1 to 20 GHz, codes 0, 16, 31, trimmed | > 1 | 1.09 | 1.014, fast_cold sample | rf |
-| Rollett delta, greatest | < 1 | 0.963 | 0.972, fast_cold sample | rf |
-| S21 at 4.5 GHz after trim, 10 samples | 11.5 to 14.5 dB | 12.37 to 13.14 dB | 11.11 dB, slow_hot (missed) | rf |
+| S21, least over 3.1 to 6 GHz | >= 10 dB | 12.21 dB | 10.99 dB, slow_hot | rf |
+| S11, greatest over 3.1 to 6 GHz | <= -6 dB | -10.74 dB | -10.39 dB, fast_hot | rf |
+| Rollett K, least, 0.1 to 20 GHz, codes 0, 16, 31, trimmed | > 1 | 1.092 | 1.064, fast_cold | rf |
+| Rollett delta, greatest | < 1 | 0.963 | 0.972, fast_cold | rf |
+| S21 at 4.5 GHz after trim, 10 samples | 11.5 to 14.5 dB | 12.37 to 13.14 dB | 11.11 dB, slow_hot (7 of 50 outside) | rf |
 | S21 at 4.5 GHz at code 16, before trim (stretch) | 11.5 to 14.5 dB | 12.20 to 13.08 dB | 11.09 dB, slow_hot | rf |
-| Core over 8 times replica, error (printed) | none | -10.2 to +16.0% | +23.9%, fast_cold | rf |
+| Core over 8 times replica, error (printed) | none | -10.2 to +16.0% | -12.1 to +23.9% over all | rf |
 | Supply current after trim | <= 12.5 mA at tt | 10.17 mA | | rf |
 | Noise figure, greatest over 3.1 to 6 GHz | <= 5 dB | 3.75 dB | 4.89 dB, slow_hot | noise |
 | Noise figure at 3.1 GHz (stretch) | <= 4 dB | 3.43 dB | 4.52 dB, slow_hot | noise |
