@@ -13,7 +13,7 @@ NODES = {
     "emit": "v(xdut.xcore.xgain.emit)",
     "x": "v(xdut.xcore.x)",
 }
-RE_ONE_EMITTER = 28.52  # ohm, the kit's re of npn13G2 at Nx = 1, 27 C
+RE_ONE_EMITTER = 28.52  # ohm, the kit's re of npn13G2 at Nx = 1, typical corner, 27 C
 MATCH = 50.0**2
 
 
@@ -40,21 +40,20 @@ def main(argv=None):
         f"XRcopy rcopy 0 0 {model} w={width} l={length} m=1 b=0",
         "Vrcopy rcopy 0 1",
         ".control",
-        testbench.settle_control(NODES, saves=(f"{Q1}[gm]", "i(vrcopy)")),
+        testbench.settle_control(NODES, saves=(f"{Q1}[gm]", f"{Q1}[ie]", "i(vrcopy)")),
         f"let gm = {Q1}[gm]",
+        f"let ie = -{Q1}[ie]",
         "let rf = -1/i(vrcopy)",
-        "print gm rf",
+        "print gm ie rf",
         ".endc",
         ".end",
     ])
     log = testbench.run(deck, env["dir"], "op")
     currents = testbench.idle(log)
-    found = testbench.values(log, list(NODES) + ["gm", "rf"])
+    found = testbench.values(log, list(NODES) + ["gm", "ie", "rf"])
 
     core = currents["core"]
-    rs = found["emit"] / (core * (1 + 1 / 500))
-    re_core = RE_ONE_EMITTER / testbench.NX
-    emitter_side = rs + re_core + 1 / found["gm"]
+    rs = found["emit"] / found["ie"]
     print(f"corner = {arguments.corner}")
     print(f"code = {arguments.code}")
     print(f"core_ma = {core * 1e3:.3f}")
@@ -63,11 +62,15 @@ def main(argv=None):
     print(f"vbe_q1_v = {found['base'] - found['emit']:.4f}")
     print(f"dac_vsd_mv = {(found['vdd'] - found['x']) * 1e3:.1f}")
     print(f"rs_ohm = {rs:.3f}")
-    print(f"re_ohm = {re_core:.3f}")
     print(f"inverse_gm_ohm = {1 / found['gm']:.3f}")
-    print(f"emitter_side_ohm = {emitter_side:.3f}")
     print(f"rf_ohm = {found['rf']:.1f}")
     print(f"match_emitter_side_ohm = {MATCH / found['rf']:.3f}")
+
+    # RE is the kit's typical value at 27 C, so the sum is printed at tt only.
+    if arguments.corner == "tt":
+        re_core = RE_ONE_EMITTER / testbench.NX
+        print(f"re_ohm = {re_core:.3f}")
+        print(f"emitter_side_ohm = {rs + re_core + 1 / found['gm']:.3f}")
 
 
 if __name__ == "__main__":
