@@ -21,19 +21,23 @@ Ikick xdut.xcore.xiref.gp 0 pwl(0 0 1u 20u 10u 20u 11u 0)
 .csparam vdd_final={vdd}
 .option method=gear reltol=1e-4
 .control
-save @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+save @q.xdut.xcore.xgain.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_5.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_6.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_7.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_8.qnpn13g2[ic]
+* core current, the eight Q1 units
+alias core_sum let core_ic = @q.xdut.xcore.xgain.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_8.qnpn13g2[ic]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
 * FORCED START
 tran 10n 40u
-wrdata forced.dat @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+core_sum
+wrdata forced.dat core_ic
 
 * 10 US RAMP
 alter @ikick[pwl] = [ 0 0 1e-6 0 ]
 tran 10n 40u
-wrdata ramp_10us.dat @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+core_sum
+wrdata ramp_10us.dat core_ic
 
 * 1 MS RAMP
 let ramp = vector(4)
@@ -42,6 +46,7 @@ let ramp[2] = 1e-3
 let ramp[3] = vdd_final
 alter @vsup[pwl] = ramp
 tran 1u 1.03m
-wrdata ramp_1ms.dat @q.xdut.xcore.xgain.xq1.qnpn13g2[ic]
+core_sum
+wrdata ramp_1ms.dat core_ic
 .endc
 .end

@@ -5,7 +5,6 @@ import sys
 from lna import testbench
 from lna.testbench import ROOT, BenchError
 
-Q1 = "@q.xdut.xcore.xgain.xq1.qnpn13g2"
 NODES = {
     "vdd": "v(vdd)",
     "coll": "v(xdut.coll)",
@@ -40,9 +39,10 @@ def main(argv=None):
         f"XRcopy rcopy 0 0 {model} w={width} l={length} m=1 b=0",
         "Vrcopy rcopy 0 1",
         ".control",
-        testbench.settle_control(NODES, saves=(f"{Q1}[gm]", f"{Q1}[ie]", "i(vrcopy)")),
-        f"let gm = {Q1}[gm]",
-        f"let ie = -{Q1}[ie]",
+        testbench.settle_control(NODES, saves=[f"{unit}[{name}]" for unit in testbench.Q1_UNITS for name in ("gm", "ie")]
+                                 + ["i(vrcopy)"]),
+        "let gm = " + " + ".join(f"{unit}[gm]" for unit in testbench.Q1_UNITS),
+        "let ie = -(" + " + ".join(f"{unit}[ie]" for unit in testbench.Q1_UNITS) + ")",
         "let rf = -1/i(vrcopy)",
         "print gm ie rf",
         ".endc",

@@ -137,7 +137,9 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
     return text
 
 
-CORE = "@q.xdut.xcore.xgain.xq1.qnpn13g2[ic]"
+Q1_UNITS = tuple(f"@q.xdut.xcore.xgain.xq1_{unit}.qnpn13g2" for unit in range(1, NX + 1))
+CORE_UNITS = tuple(f"{unit}[ic]" for unit in Q1_UNITS)
+CORE = "core_ic"
 REPLICA = "@q.xdut.xcore.xbias.xqr.qnpn13g2[ic]"
 
 
@@ -150,15 +152,16 @@ def settle_control(voltages=None, saves=()):
     window = (SETTLE_END - 2e-6, SETTLE_END - 1e-6, SETTLE_END)
     extra = "".join(f"meas tran {name} avg {node} from={window[1]} to={window[2]}\n"
                     for name, node in voltages.items())
-    return f"""save i(vsup) {CORE} {REPLICA} {' '.join(voltages.values())} {' '.join(saves)}
+    return f"""save i(vsup) {" ".join(CORE_UNITS)} {REPLICA} {' '.join(voltages.values())} {' '.join(saves)}
 tran 10n {SETTLE_END} 0
+let core_ic = {" + ".join(CORE_UNITS)}
 meas tran idd_early avg i(vsup) from={window[0]} to={window[1]}
 meas tran idd_tran avg i(vsup) from={window[1]} to={window[2]}
 meas tran core_tran avg {CORE} from={window[1]} to={window[2]}
 meas tran replica_tran avg {REPLICA} from={window[1]} to={window[2]}
 {extra}op
 let idd_op = i(vsup)
-let core_op = {CORE}
+let core_op = {" + ".join(CORE_UNITS)}
 let replica_op = {REPLICA}
 print idd_op core_op replica_op
 """

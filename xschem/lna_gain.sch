@@ -11,17 +11,75 @@ C {iopin.sym} -400 -80 0 0 {name=p3 lab=COLL}
 C {iopin.sym} -400 -40 0 0 {name=p4 lab=LF_A}
 C {iopin.sym} -400 0 0 0 {name=p5 lab=LF_B}
 C {iopin.sym} -400 40 0 0 {name=p6 lab=VSS}
-T {GAIN DEVICE} -20 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 0 -120 0 0 {name=Q1
+T {GAIN DEVICE} -1620 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} -1600 -120 0 0 {name=Q1_1
 model=npn13G2
 spiceprefix=X
-Nx=8}
-C {lab_pin.sym} 20 -150 2 0 {name=l1 sig_type=std_logic lab=COLL}
-C {lab_pin.sym} -20 -120 0 0 {name=l2 sig_type=std_logic lab=BASE}
-C {lab_pin.sym} 20 -90 2 0 {name=l3 sig_type=std_logic lab=EMIT}
-C {lab_pin.sym} 20 -120 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {Nx=8 carries 9 mA at 1.1 mA
-an emitter, fT within 7% of peak} -20 -40 0 0 0.25 0.25 {}
+Nx=1}
+C {lab_pin.sym} -1580 -150 2 0 {name=l1000 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -1620 -120 0 0 {name=l1001 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -1580 -90 2 0 {name=l1002 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -1580 -120 2 0 {name=l1003 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -1420 -120 0 0 {name=Q1_2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} -1400 -150 2 0 {name=l1004 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -1440 -120 0 0 {name=l1005 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -1400 -90 2 0 {name=l1006 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -1400 -120 2 0 {name=l1007 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -1240 -120 0 0 {name=Q1_3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} -1220 -150 2 0 {name=l1008 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -1260 -120 0 0 {name=l1009 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -1220 -90 2 0 {name=l1010 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -1220 -120 2 0 {name=l1011 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -1060 -120 0 0 {name=Q1_4
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} -1040 -150 2 0 {name=l1012 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -1080 -120 0 0 {name=l1013 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -1040 -90 2 0 {name=l1014 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -1040 -120 2 0 {name=l1015 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -880 -120 0 0 {name=Q1_5
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} -860 -150 2 0 {name=l1016 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -900 -120 0 0 {name=l1017 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -860 -90 2 0 {name=l1018 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -860 -120 2 0 {name=l1019 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -700 -120 0 0 {name=Q1_6
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} -680 -150 2 0 {name=l1020 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -720 -120 0 0 {name=l1021 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -680 -90 2 0 {name=l1022 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -680 -120 2 0 {name=l1023 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -520 -120 0 0 {name=Q1_7
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} -500 -150 2 0 {name=l1024 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -540 -120 0 0 {name=l1025 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -500 -90 2 0 {name=l1026 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -500 -120 2 0 {name=l1027 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -340 -120 0 0 {name=Q1_8
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} -320 -150 2 0 {name=l1028 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} -360 -120 0 0 {name=l1029 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -320 -90 2 0 {name=l1030 sig_type=std_logic lab=EMIT}
+C {lab_pin.sym} -320 -120 2 0 {name=l1031 sig_type=std_logic lab=VSS}
+T {Eight unit devices, in the order they are drawn.
+The kit draws one emitter-area factor per instance,
+so eight units average it. 9 mA, 1.1 mA an emitter,
+fT within 7% of peak} -1620 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 300 -120 0 0 {name=Rs
 w=8e-6
 l=0.3e-6
