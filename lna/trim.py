@@ -9,8 +9,8 @@ from pathlib import Path
 
 DEFAULT_CONSTANTS = Path(__file__).resolve().parent.parent / "trim" / "constants.json"
 
-POSITIVE_KEYS = ("idd_reset_ma", "core_reset_ma", "target_core_ma")
-COUNT_KEYS = ("fixed_units", "reset_code", "bits")
+POSITIVE_KEYS = ("idd_reset_ma", "core_reset_ma", "target_core_ma", "fixed_units")
+COUNT_KEYS = ("reset_code", "bits")
 
 
 class TrimError(ValueError):
@@ -22,7 +22,7 @@ class Constants:
     idd_reset_ma: float
     core_reset_ma: float
     target_core_ma: float
-    fixed_units: int
+    fixed_units: float  # measured, so not a whole number
     reset_code: int
     bits: int
     generator: str
@@ -127,8 +127,9 @@ def trim(readings, constants=None):
 
     # Exact rational arithmetic keeps round-half-up honest at a half code.
     process = Fraction(reading) / Fraction(constants.idd_reset_ma)
-    units = constants.fixed_units + constants.reset_code
-    exact = Fraction(constants.target_core_ma) * units / (Fraction(constants.core_reset_ma) * process) - constants.fixed_units
+    fixed = Fraction(constants.fixed_units)
+    units = fixed + constants.reset_code
+    exact = Fraction(constants.target_core_ma) * units / (Fraction(constants.core_reset_ma) * process) - fixed
     code = math.floor(exact + Fraction(1, 2))
 
     if not 0 <= code <= constants.top_code:
@@ -137,7 +138,7 @@ def trim(readings, constants=None):
             f"outside 0..{constants.top_code}"
         )
 
-    core = Fraction(constants.core_reset_ma) * process * (constants.fixed_units + code) / units
+    core = Fraction(constants.core_reset_ma) * process * (fixed + code) / units
     return Trim(
         code=code,
         reading_ma=reading,

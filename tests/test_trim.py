@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -27,10 +28,42 @@ def test_nominal_reading_gives_reset_code():
     assert result.core_ma == pytest.approx(9.0, abs=1e-12)
 
 
-def test_design_constants_centre_the_reset_code():
-    # The typical-corner run behind trim/constants.json reads back as code 16.
+def test_measured_fixed_units_enter_exactly():
+    constants = json.loads(CONSTANTS.read_text())
+    constants["fixed_units"] = 44.25
+    result = trim(NOMINAL * 1.10, constants)
+    assert result.exact_code == pytest.approx(60.25 / 1.10 - 44.25, abs=1e-9)
+    assert result.code == 11  # 10.52
+    assert result.core_ma == pytest.approx(9.0 * 1.10 * 55.25 / 60.25, rel=1e-12)
+
+
+# DESIGN CONSTANTS AGAINST THE NETLIST
+
+def netlisted_units(name):
+    path = ROOT / "build" / "netlist" / "lna_dac.spice"
+    assert path.is_file(), f"{path} is missing: run make netlist first"
+    for line in path.read_text().splitlines():
+        if line.startswith(f"X{name} "):
+            return float(re.search(r" w=([0-9.]+)u ", line).group(1))
+    raise AssertionError(f"no X{name} in {path}")
+
+
+def test_design_constants_follow_the_netlisted_dac():
     constants = load_constants(ROOT / "trim" / "constants.json")
-    assert trim(constants.idd_reset_ma, constants).code == 16
+    unit = netlisted_units("MU0")
+    drawn = netlisted_units("MF") / unit
+    assert [netlisted_units(f"MU{bit}") / unit for bit in range(constants.bits)] == [2**bit for bit in range(5)]
+
+    # The measured count sits about two units above the drawn one, because the core current grows
+    # a little faster than the replica's with the code. A typed or stale count is off by far more.
+    assert abs(constants.fixed_units - drawn) < 0.1 * drawn
+
+
+def test_design_constants_trim_a_typical_part_inside_the_range():
+    constants = load_constants(ROOT / "trim" / "constants.json")
+    result = trim(constants.idd_reset_ma, constants)
+    assert 2 <= result.code <= constants.top_code - 2
+    assert result.core_ma == pytest.approx(constants.target_core_ma, rel=0.5 / (constants.fixed_units + result.code))
 
 
 def test_high_reading_lowers_code():
@@ -137,7 +170,7 @@ def test_missing_constants_file(tmp_path):
         '{"idd_reset_ma": 10.45, "core_reset_ma": 9.0, "target_core_ma": 9.0, "fixed_units": 48, "reset_code": 16, "bits": 5}',
         '{"generator": "g", "idd_reset_ma": "10.45", "core_reset_ma": 9.0, "target_core_ma": 9.0, "fixed_units": 48, "reset_code": 16, "bits": 5}',
         '{"generator": "g", "idd_reset_ma": 10.45, "core_reset_ma": -9.0, "target_core_ma": 9.0, "fixed_units": 48, "reset_code": 16, "bits": 5}',
-        '{"generator": "g", "idd_reset_ma": 10.45, "core_reset_ma": 9.0, "target_core_ma": 9.0, "fixed_units": 48.5, "reset_code": 16, "bits": 5}',
+        '{"generator": "g", "idd_reset_ma": 10.45, "core_reset_ma": 9.0, "target_core_ma": 9.0, "fixed_units": 0, "reset_code": 16, "bits": 5}',
         '{"generator": "g", "idd_reset_ma": 10.45, "core_reset_ma": 9.0, "target_core_ma": 9.0, "fixed_units": 48, "reset_code": 40, "bits": 5}',
     ],
 )

@@ -71,20 +71,20 @@ Bottom plates on VDD need no plate load} 280 -40 0 0 0.25 0.25 {}
 T {FIXED UNITS} 980 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 1000 -120 0 0 {name=MF
 l=1u
-w=17280u
-ng=864
+w=15120u
+ng=756
 m=1
-as=3289p
-ad=3283p
-ps=17649u
-pd=17608u
+as=2879p
+ad=2873p
+ps=15448u
+pd=15407u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -120 0 0 {name=l14 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1020 -90 2 0 {name=l15 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 -120 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {48 units of 360u/1u} 980 -40 0 0 0.25 0.25 {}
+T {42 units of 360u/1u} 980 -40 0 0 0.25 0.25 {}
 T {WEIGHTED UNITS} 1280 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 1300 -120 0 0 {name=MU0
 l=1u
@@ -483,7 +483,7 @@ C=40f
 spiceprefix=X}
 C {lab_pin.sym} 0 850 0 0 {name=l117 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 0 910 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {MD, the 48 fixed units,
+T {MD, the 42 fixed units,
 four plates and the
 switches, 400 um} -20 940 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 300 880 0 0 {name=Cwire_out
@@ -492,7 +492,7 @@ C=30f
 spiceprefix=X}
 C {lab_pin.sym} 300 850 0 0 {name=l119 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 300 910 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {drains of 79 units,
+T {drains of 73 units,
 across the array, 300 um} 280 940 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 880 0 0 {name=Cwire_g4
 model=cparasitic

@@ -45,7 +45,7 @@ T {K = 8 copies of MPA,
 own well at NR} 280 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=R1
 w=1u
-l=63.6u
+l=55.4u
 model=rppd
 body=VSS
 spiceprefix=X
