@@ -1,3 +1,4 @@
+import argparse
 import sys
 
 from lna import testbench
@@ -6,6 +7,7 @@ from lna.testbench import ROOT, BenchError
 BASE = "v(xdut.xcore.base)"
 EMITTER = "v(xdut.xcore.xgain.emit)"
 REPLICA_NODE = "v(xdut.xcore.x)"
+SUPPLY_NODE = "v(vdd)"
 
 
 def sweep_code(env, code):
@@ -14,25 +16,41 @@ def sweep_code(env, code):
         testbench.preamble(env),
         testbench.fixture(code),
         ".control",
-        testbench.settle_control({"vbase": BASE, "vemit": EMITTER, "vx": REPLICA_NODE}),
+        testbench.settle_control({"vbase": BASE, "vemit": EMITTER, "vx": REPLICA_NODE, "vdd": SUPPLY_NODE}),
         ".endc",
         ".end",
     ])
     log = testbench.run(deck, env["dir"], f"code_{code}")
     currents = testbench.idle(log)
-    voltages = testbench.values(log, ["vbase", "vemit", "vx"])
+    voltages = testbench.values(log, ["vbase", "vemit", "vx", "vdd"])
     return currents, voltages
 
 
-def main():
-    env = testbench.standalone_corner(ROOT / "build" / "code_sweep", "tt")
-    print("| Code | Replica (mA) | Core (mA) | Supply (mA) | VBE of Q1 (mV) | X (mV) |")
-    print("|---:|---:|---:|---:|---:|---:|")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.code_sweep")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args(argv)
+
+    env = testbench.standalone_corner(ROOT / "build" / "code_sweep" / arguments.corner, arguments.corner)
+    print(f"corner {arguments.corner}, {env['vdd']:g} V, {env['temp']:g} C, schematic")
+    print()
+    print("| Code | Replica (mA) | Core (mA) | Supply (mA) | VBE of Q1 (mV) | X (mV) | DAC VSD (mV) | Step (uA) | Step over first |")
+    print("|---:|---:|---:|---:|---:|---:|---:|---:|---:|")
+
+    # Every step of the replica current against the first one, where the units have the most headroom
+    first_step = previous = None
     for code in range(32):
         currents, voltages = sweep_code(env, code)
-        print(f"| {code} | {currents['replica'] * 1e3:.3f} | {currents['core'] * 1e3:.3f} | "
-              f"{currents['idd'] * 1e3:.3f} | {(voltages['vbase'] - voltages['vemit']) * 1e3:.1f} | "
-              f"{voltages['vx'] * 1e3:.1f} |")
+        replica = currents["replica"]
+        step = "" if previous is None else f"{(replica - previous) * 1e6:.2f}"
+        ratio = ""
+        if previous is not None:
+            first_step = first_step or replica - previous
+            ratio = f"{(replica - previous) / first_step:.3f}"
+        previous = replica
+        print(f"| {code} | {replica * 1e3:.4f} | {currents['core'] * 1e3:.3f} | {currents['idd'] * 1e3:.3f} | "
+              f"{(voltages['vbase'] - voltages['vemit']) * 1e3:.1f} | {voltages['vx'] * 1e3:.1f} | "
+              f"{(voltages['vdd'] - voltages['vx']) * 1e3:.1f} | {step} | {ratio} |", flush=True)
 
 
 if __name__ == "__main__":

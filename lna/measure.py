@@ -316,6 +316,24 @@ def at(freq, values, f):
     return complex(result) if np.iscomplexobj(values) else float(result)
 
 
+def band_integral(freq, psd, f_lo, f_hi):
+    """Trapezoidal integral of a noise density over f_lo to f_hi, the edges interpolated."""
+    freq = _axis(freq, "frequency")
+    psd = _array(psd, "noise density")
+    _same_length(frequency=freq, density=psd)
+    if np.any(psd < 0):
+        raise ValueError("noise density is negative")
+    f_lo = _scalar(f_lo, "f_lo")
+    f_hi = _scalar(f_hi, "f_hi")
+    if f_hi <= f_lo:
+        raise ValueError(f"band {f_lo:g} to {f_hi:g} Hz is empty")
+    if f_lo < freq[0] or f_hi > freq[-1]:
+        raise ValueError(f"band {f_lo:g} to {f_hi:g} Hz reaches outside the data ({freq[0]:g} to {freq[-1]:g})")
+    inside = (freq > f_lo) & (freq < f_hi)
+    points = np.concatenate(([f_lo], freq[inside], [f_hi]))
+    return float(np.trapezoid(np.interp(points, freq, psd), points))
+
+
 # WORST CASE
 
 def worst(values_by_name, pick="min"):

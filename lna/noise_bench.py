@@ -8,7 +8,7 @@ from lna.testbench import BenchError, corner, fixture, idle, preamble, run, sett
 T0 = 290.0
 SOURCE_OHMS = 50.0
 BAND = (3.1e9, 6.0e9)
-
+WIDE = (0.1e9, 20e9)  # what the detector integrates
 
 
 def source(corner_temp):
@@ -37,6 +37,9 @@ def main():
         "setplot noise1",
         "set filetype=ascii",
         "write noise.raw",
+        f"noise v(rfout) Vs lin 200 {WIDE[0]:g} {WIDE[1]:g} 1",
+        "setplot noise3",
+        "write noise_wide.raw",
         ".endc",
         ".end",
     ])
@@ -59,6 +62,19 @@ def main():
     print(f"nf_max_db = {measure.band_max(freq, nf, *BAND):.4f}")
     print(f"nf_3g1_db = {measure.at(freq, nf, BAND[0]):.4f}")
     print(f"nf_6g_db = {measure.at(freq, nf, BAND[1]):.4f}")
+
+    # Output noise the detector sees, less the termination's own
+    wide_freq, wide_devices, wide_total = measure.read_noise_contributions(env["dir"] / "noise_wide.raw")
+    if "rload" not in wide_devices:
+        raise BenchError("no noise contribution of rload in noise_wide.raw")
+    if not np.allclose((wide_freq[0], wide_freq[-1]), WIDE, rtol=1e-6, atol=0):
+        raise BenchError(f"wide noise sweep spans {wide_freq[0]:g} to {wide_freq[-1]:g} Hz")
+    output = wide_total - wide_devices["rload"]
+
+    # The sweep's own end points, which ngspice places a rounding away from WIDE
+    whole = measure.band_integral(wide_freq, output, wide_freq[0], wide_freq[-1])
+    excess = whole / measure.band_integral(wide_freq, output, *BAND)
+    print(f"wideband_noise_excess_db = {10 * np.log10(excess):.4f}")
 
 
 if __name__ == "__main__":

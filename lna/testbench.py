@@ -21,7 +21,20 @@ OP_AGREEMENT = 0.01
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)", re.IGNORECASE)
 FATAL = re.compile(r"fatal|timestep too small|no convergence|simulation\(s\) aborted|"
-                   r"could not find|unknown subckt|cannot compute|error on line|undefined", re.IGNORECASE)
+                   r"could not find|unknown subckt|cannot compute|error on line|undefined|"
+                   r"temperature limiting function received nan", re.IGNORECASE)
+NAN_RECOVERED = (r"\n*The temperature limiting function received NaN\.\n"
+                 r"Please check your power dissipation and improve your heat sink Rth!\n"
+                 r" *This message will be shown only once\.\n"
+                 r"(?:\n|Note: Starting dynamic gmin stepping\n|"
+                 r"OSDI\(debug\) \S+: WARNING: [^\n]* is greater than specified by [vj]max\n)*"
+                 r"Note: Dynamic gmin stepping completed\n")
+# Accepted in the op after the settled transient, whose gmin-stepped result idle() compares with that transient
+SETTLED_OP_NAN = re.compile(NAN_RECOVERED + r"(?=\n*No\. of Data Rows : 1\nidd_op = )")
+# Accepted at a transient's start from 0 V only where every node and branch solved to zero, the one state without supply
+ZERO_SUPPLY_NAN = re.compile(NAN_RECOVERED + r"(?=\n*Initial Transient Solution\n-+\n\n*Node +Voltage\n-+ +-+\n\n*"
+                                             r"((?:\S+ +\S+\n)+))")
+ZERO_STATE = 1e-9  # V or A
 
 
 class BenchError(RuntimeError):
@@ -72,17 +85,19 @@ def preamble(env, temp=None, vdd=None):
 # CORNERS OUTSIDE SIGNOFF
 
 CELLS = ("lna_gain", "lna_bias", "lna_dac", "lna_iref", "lna_out", "lna_decap")
-LIMITS = ROOT / "signoff" / "lna.limits.toml"
+CORNER_FILES = (ROOT / "signoff" / "lna.limits.toml", ROOT / "signoff" / "lna_project.toml")
 
 
 def standalone_corner(folder, name="tt", temp=None, vdd=None):
-    """Header and cell netlist of a locked corner without mismatch, for runs that signoff does not make."""
-    try:
-        corners = {each["name"]: each for each in tomllib.loads(LIMITS.read_text())["corner"]}
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read the corners of {LIMITS}: {error}") from error
+    """Header and cell netlist of a configured corner without mismatch, for runs that signoff does not make."""
+    corners = {}
+    for path in CORNER_FILES:
+        try:
+            corners.update({each["name"]: each for each in tomllib.loads(path.read_text())["corner"]})
+        except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+            raise BenchError(f"cannot read the corners of {path}: {error}") from error
     if name not in corners:
-        raise BenchError(f"no corner {name} in {LIMITS}")
+        raise BenchError(f"no corner {name} in {', '.join(str(path) for path in CORNER_FILES)}")
     corner = corners[name]
     process = corner["process"]
     sections = (("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
@@ -169,24 +184,49 @@ print idd_op core_op replica_op
 
 # RUNNING
 
+def zero_state(table):
+    try:
+        return all(abs(float(line.split()[1])) < ZERO_STATE for line in table.splitlines())
+    except ValueError:
+        return False
+
+
+def fatal_lines(log):
+    match = SETTLED_OP_NAN.search(log)
+    if not match:
+        match = ZERO_SUPPLY_NAN.search(log)
+        if match and not zero_state(match.group(1)):
+            match = None
+    if match:
+        log = log[:match.start()] + "\n" + log[match.end():]
+    return [line for line in log.splitlines() if FATAL.search(line)]
+
+
 def run(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+
+    # ngspice's own log keeps its output and its messages in order, which the NaN context needs.
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        result = subprocess.run(["ngspice", "-b", "-o", log_path.name, path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError as error:
         raise BenchError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{name}: ngspice did not finish in 600 s") from error
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    if not log_path.is_file():
+        raise BenchError(f"{name}: ngspice wrote no log (exit {result.returncode})")
+    log = log_path.read_text() + result.stdout + result.stderr
+    log_path.write_text(log)
     if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {folder / name}.log")
-    bad = [line for line in log.splitlines() if FATAL.search(line)]
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+
+    bad = fatal_lines(log)
     if bad:
         raise BenchError(f"{name}: {bad[0].strip()} (see {folder / name}.log)")
     return log
@@ -224,21 +264,25 @@ def idle(log):
 
 # TESTER TRIM
 
-def tester_trim(env, folder):
-    """Reset-code supply current at 27 C and 1.2 V with the corner's process and this sample's mismatch."""
-    from lna import trim
-
+def tester_currents(env, folder, code, name):
+    """Settled currents at 27 C and 1.2 V with the corner's process and this sample's mismatch."""
     deck = "\n".join([
-        "* tester reading at the reset code",
+        f"* tester condition at code {code}",
         preamble(env, temp=TESTER_TEMP, vdd=TESTER_VDD),
-        fixture(RESET_CODE),
+        fixture(code),
         ".control",
         settle_control(),
         ".endc",
         ".end",
     ])
-    currents = idle(run(deck, folder, "tester"))
-    reading_ma = currents["idd"] * 1e3
+    return idle(run(deck, folder, name))
+
+
+def tester_trim(env, folder):
+    """Reset-code supply current at the tester condition, and the code the production procedure picks."""
+    from lna import trim
+
+    reading_ma = tester_currents(env, folder, RESET_CODE, "tester")["idd"] * 1e3
     try:
         result = trim.trim(reading_ma)
     except trim.TrimError as error:

@@ -10,24 +10,10 @@ TOP_CODE = 2**BITS - 1
 GENERATOR = "make trim-constants (python3 -m lna.trim_constants)"
 
 
-def settle(env, code):
-    deck = "\n".join([
-        f"* trim constants at code {code}",
-        testbench.preamble(env),
-        testbench.fixture(code),
-        ".control",
-        testbench.settle_control(),
-        ".endc",
-        ".end",
-    ])
-    return testbench.idle(testbench.run(deck, env["dir"], f"code_{code}"))
-
-
 def main():
     env = testbench.standalone_corner(ROOT / "build" / "trim", "tt", temp=TESTER_TEMP, vdd=TESTER_VDD)
-    reset = settle(env, RESET_CODE)
-    bottom = settle(env, 0)
-    top = settle(env, TOP_CODE)
+    reset, bottom, top = (testbench.tester_currents(env, env["dir"], code, f"code_{code}")
+                          for code in (RESET_CODE, 0, TOP_CODE))
 
     # Fixed units seen by the core, from the two ends of the code range
     step = (top["core"] - bottom["core"]) / TOP_CODE

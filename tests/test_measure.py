@@ -206,6 +206,38 @@ def test_band_bad_input(call):
         call()
 
 
+def test_band_integral_known():
+    freq = np.array([0.0, 1e9, 2e9, 3e9, 4e9])
+    assert measure.band_integral(freq, np.full(5, 2e-18), 1e9, 3e9) == pytest.approx(4e-9)
+    # a density rising as f, cut between grid points: (3.5^2 - 1.5^2) / 2 GHz^2
+    assert measure.band_integral(freq, freq * 1e-27, 1.5e9, 3.5e9) == pytest.approx(5e-9)
+
+
+def test_band_integral_from_ngspice(matched_noise):
+    frequency, _, total = measure.read_noise_contributions(matched_noise / "matched_noise_290k.raw")
+    share = 4 * BOLTZMANN * 290 * 50 / 9
+    assert measure.band_integral(frequency, total, 1e9, 6e9) == pytest.approx(3 * share * 5e9, rel=1e-5)
+    assert measure.band_integral(frequency, total, 3.1e9, 6e9) == pytest.approx(3 * share * 2.9e9, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: measure.band_integral(FREQ, GAIN, 6e9, 3e9),
+        lambda: measure.band_integral(FREQ, GAIN, 0.5e9, 3e9),
+        lambda: measure.band_integral(FREQ, GAIN, 3e9, 7.5e9),
+        lambda: measure.band_integral(FREQ, -GAIN, 3e9, 6e9),
+        lambda: measure.band_integral(FREQ[::-1], GAIN, 3e9, 6e9),
+        lambda: measure.band_integral(FREQ, GAIN[:-1], 3e9, 6e9),
+        lambda: measure.band_integral(FREQ, np.where(GAIN > 13, np.nan, GAIN), 3e9, 6e9),
+        lambda: measure.band_integral(FREQ, GAIN + 1j, 3e9, 6e9),
+    ],
+)
+def test_band_integral_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
 # WORST CASE
 
 def test_worst_any_order():

@@ -148,8 +148,47 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 -150 0 0 {name=l15 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 1800 -90 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {0.17 pF. Rst acts mostly above the band,
-where K dips near 13 GHz. Bottom plate on VSS} 1780 -40 0 0 0.25 0.25 {}
+T {0.17 pF. With Rst the least shunt that holds
+K above 1 at code 31, fast_cold, where K is least
+in band. Bottom plate on VSS} 1780 -40 0 0 0.25 0.25 {}
+T {WIDE-BAND DAMPING} 2080 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 2100 -120 0 0 {name=Rlf
+w=2e-6
+l=1.6e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2100 -150 0 0 {name=l35 sig_type=std_logic lab=LF_A}
+C {lab_pin.sym} 2100 -90 0 0 {name=l36 sig_type=std_logic lab=LF_B}
+T {242 ohm across Lf. The spiral's substrate
+capacitance makes Lf a series resonator at
+15 to 20 GHz that turns the feedback positive.
+In band it adds about 25 ohm to Rf} 2080 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2400 -120 0 0 {name=Rsnub
+w=4e-6
+l=0.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2400 -150 0 0 {name=l37 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} 2400 -90 0 0 {name=l38 sig_type=std_logic lab=SNUB}
+T {50 ohm with Csnub loads the collector
+from about 20 GHz, where Q1 still has
+gain into the open inductors} 2380 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 -120 0 0 {name=Csnub
+model=cap_cmim
+w=7e-6
+l=7e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2700 -150 0 0 {name=l39 sig_type=std_logic lab=SNUB}
+C {lab_pin.sym} 2700 -90 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {75 fF, 470 ohm at 4.5 GHz.
+Bottom plate on VSS} 2680 -40 0 0 0.25 0.25 {}
 T {WIRE AND PLATE LOADS} -20 100 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=Cwire_rfin
 model=cparasitic
@@ -200,6 +239,34 @@ spiceprefix=X}
 C {lab_pin.sym} 1800 170 0 0 {name=l29 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 1800 230 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {short link Rst to Cst} 1780 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 200 0 0 {name=Cwire_rlf_a
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 2100 170 0 0 {name=l41 sig_type=std_logic lab=LF_A}
+C {lab_pin.sym} 2100 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
+T {20 um stub to Rlf} 2080 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 200 0 0 {name=Cwire_rlf_b
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 2400 170 0 0 {name=l43 sig_type=std_logic lab=LF_B}
+C {lab_pin.sym} 2400 230 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {20 um stub to Rlf} 2380 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 200 0 0 {name=Cwire_snub
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 2700 170 0 0 {name=l45 sig_type=std_logic lab=SNUB}
+C {lab_pin.sym} 2700 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {short link Rsnub to Csnub} 2680 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 200 0 0 {name=Cwire_coll_snub
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {lab_pin.sym} 3000 170 0 0 {name=l47 sig_type=std_logic lab=COLL}
+C {lab_pin.sym} 3000 230 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {30 um of collector bus to Rsnub} 2980 260 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cplate_cin
 model=cparasitic
 C=29f
