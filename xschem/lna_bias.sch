@@ -35,7 +35,7 @@ rsil at one eighth of the width), so
 the emitter drops cancel} 280 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=Rb1
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -45,7 +45,7 @@ C {lab_pin.sym} 600 -150 0 0 {name=l7 sig_type=std_logic lab=X}
 C {lab_pin.sym} 600 -90 0 0 {name=l8 sig_type=std_logic lab=N1}
 C {sg13g2_pr/rppd.sym} 720 -120 0 0 {name=Rb2
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -55,7 +55,7 @@ C {lab_pin.sym} 720 -150 0 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 720 -90 0 0 {name=l10 sig_type=std_logic lab=N2}
 C {sg13g2_pr/rppd.sym} 840 -120 0 0 {name=Rb3
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -65,7 +65,7 @@ C {lab_pin.sym} 840 -150 0 0 {name=l11 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 840 -90 0 0 {name=l12 sig_type=std_logic lab=N3}
 C {sg13g2_pr/rppd.sym} 960 -120 0 0 {name=Rb4
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -75,7 +75,7 @@ C {lab_pin.sym} 960 -150 0 0 {name=l13 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 960 -90 0 0 {name=l14 sig_type=std_logic lab=N4}
 C {sg13g2_pr/rppd.sym} 1080 -120 0 0 {name=Rb5
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1080 -150 0 0 {name=l15 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1080 -90 0 0 {name=l16 sig_type=std_logic lab=N5}
 C {sg13g2_pr/rppd.sym} 1200 -120 0 0 {name=Rb6
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1200 -150 0 0 {name=l17 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 1200 -90 0 0 {name=l18 sig_type=std_logic lab=N6}
 C {sg13g2_pr/rppd.sym} 1320 -120 0 0 {name=Rb7
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1320 -150 0 0 {name=l19 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 1320 -90 0 0 {name=l20 sig_type=std_logic lab=N7}
 C {sg13g2_pr/rppd.sym} 1440 -120 0 0 {name=Rb8
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -131,7 +131,7 @@ Bottom plate on X} 1600 -40 0 0 0.25 0.25 {}
 T {BASE FEED} 1980 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2000 -120 0 0 {name=Rb
 w=1e-6
-l=5.0e-6
+l=4.0e-6
 model=rppd
 body=VSS
 spiceprefix=X

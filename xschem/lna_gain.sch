@@ -96,7 +96,7 @@ Rf (Rs + RE + 1/gm) = 50^2 at 9 mA} 280 -40 0 0 0.25 0.25 {}
 T {FEEDBACK} 580 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=Rf
 w=2e-6
-l=2.0e-6
+l=1.97e-6
 model=rppd
 body=VSS
 spiceprefix=X
