@@ -50,28 +50,94 @@ $(VENV)/.done:
 	touch $@
 
 # GENERATED FILES AND SWEEPS
-trim-constants: setup netlist
+trim-constants: setup netlist layout-extract
 	$(PYTHON) -m lna.trim_constants
 
 stimulus: setup
 	$(PYTHON) -m lna.stimulus benches/uwb_pulse.inc
 
-code-sweep: setup netlist
-	$(PYTHON) -m lna.code_sweep
+code-sweep: setup netlist layout-extract
+	$(PYTHON) -m lna.code_sweep --corner tt
+	$(PYTHON) -m lna.code_sweep --corner slow_hot
+	$(PYTHON) -m lna.code_sweep --corner slow_highres_hot
 
-operating-point: setup netlist
+operating-point: setup netlist layout-extract
 	$(PYTHON) -m lna.operating_point --corner tt
-	$(PYTHON) -m lna.operating_point --corner slow_cold --code 11
+	$(PYTHON) -m lna.operating_point --corner slow_cold --code 7
+
+# STEP RUNS
+# Transients outside sign-off whose figures go to the datasheet. A run that does not settle fails.
+.PHONY: code-step supply-step
+
+code-step: setup netlist layout-extract
+	$(PYTHON) -m lna.code_step --corner tt
+	$(PYTHON) -m lna.code_step --corner slow_cold
+
+supply-step: setup netlist layout-extract
+	$(PYTHON) -m lna.supply_step --corner tt
+
+# RUNS FOR THE DOCUMENTS
+# The schematic with its estimated loads at the five corners, and the crossings on the drawn core.
+.PHONY: schematic-run crossings
+
+schematic-run: setup $(NETLIST_DIR)/lna_core_loaded.spice
+	signoff sim benches/schematic.toml rf noise pulse startup --out build/schematic_run
+
+crossings: setup netlist layout-extract
+	signoff sim benches/crossings.toml rf noise pulse startup --samples 0 --out build/crossings
 
 # BENCHES AND SIGN-OFF
-sim: setup netlist
+sim: setup netlist layout-extract
 	signoff sim signoff/lna.toml pulse --corner tt
 
-test: setup
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off, then the list of what is still open.
-check: setup netlist test
-	signoff run signoff/lna.toml
-	@echo "== signoff/pending"
-	@cat signoff/pending
+# The whole sign-off of every configuration, then the list of what is still open.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: setup netlist layout-extract test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+		echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# LAYOUT
+# The kit's PCells are made one at a time by the Magic script, which places and wires them.
+LAYOUT_DIR := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout lvs-schematic layout-extract layout-picture
+
+layout: $(LAYOUT_DIR)/lna_core.gds
+
+layout-picture: doc/lna_core_layout.png
+
+lvs-schematic: $(NETLIST_DIR)/lna_core.spice
+
+# The extraction gives the wire and plate loads, so the schematic that LVS compares holds only real devices.
+$(NETLIST_DIR)/lna_core.spice: $(LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice
+	grep -hvw cparasitic $^ > $@
+	! grep -qi cparasitic $@
+
+# The core as designed, with the leaves' estimated wire and plate loads, for schematic figures
+$(NETLIST_DIR)/lna_core_loaded.spice: $(LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice
+	cat $^ > $@
+
+$(LAYOUT_DIR)/lna_core.gds: layout/lna_core.tcl layout/devices.py
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 < /dev/null
+	grep -q '^LAYOUT WRITTEN' $(LAYOUT_DIR)/magic.log
+	test -s $@
+
+# The simulated core: signoff's own extraction with the emitter straps and ground returns put back.
+layout-extract: $(LAYOUT_DIR)/lna_core.strapped.spice
+
+$(LAYOUT_DIR)/lna_core.straps: $(LAYOUT_DIR)/lna_core.gds
+
+$(LAYOUT_DIR)/lna_core.strapped.spice: $(LAYOUT_DIR)/lna_core.gds $(LAYOUT_DIR)/lna_core.straps layout/straps.py $(NETLIST_DIR)/lna_core.spice
+	signoff extract signoff/lna_core.toml lna_core -D strapped= --to $(LAYOUT_DIR)/extracted
+	$(PYTHON_EXE) layout/straps.py $(LAYOUT_DIR)/extracted/lna_core.spice $(LAYOUT_DIR)/lna_core.straps $@
+
+doc/lna_core_layout.png: $(LAYOUT_DIR)/lna_core.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd size=900 -r layout/picture.py

@@ -1,6 +1,5 @@
 * UWB pulse through the whole amplifier, from power-up at the reset code
 .include spice/lna_ind.spice
-.include spice/lna_core.spice
 .include spice/lna_rf.spice
 .include benches/uwb_pulse.inc
 

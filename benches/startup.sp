@@ -1,6 +1,5 @@
 * Start-up of the whole amplifier on slow and fast supply ramps from 0 V
 .include spice/lna_ind.spice
-.include spice/lna_core.spice
 .include spice/lna_rf.spice
 
 * SUPPLY THROUGH THE BOND WIRE
@@ -21,9 +20,9 @@ Ikick xdut.xcore.xiref.gp 0 pwl(0 0 1u 20u 10u 20u 11u 0)
 .csparam vdd_final={vdd}
 .option method=gear reltol=1e-4
 .control
-save @q.xdut.xcore.xgain.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_5.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_6.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_7.qnpn13g2[ic] @q.xdut.xcore.xgain.xq1_8.qnpn13g2[ic]
-* core current, the eight Q1 units
-alias core_sum let core_ic = @q.xdut.xcore.xgain.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq1_8.qnpn13g2[ic]
+save @l.xdut.xl2.l1[i]
+* core current, the eight Q1 collectors through L2
+alias core_sum let core_ic = @l.xdut.xl2.l1[i]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -50,9 +50,9 @@ Rload rfout 0 50
 Cdet rfout 0 150f
 """,
         ".control",
-        f"save v(vdd) {GATE_LINE} {' '.join(testbench.CORE_UNITS)}",
+        f"save v(vdd) {GATE_LINE} {' '.join(testbench.core_units(env))}",
         f"tran 10n {END:.12e} 0",
-        f"let {testbench.CORE} = {' + '.join(testbench.CORE_UNITS)}",
+        f"let {testbench.CORE} = {' + '.join(testbench.core_units(env))}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -70,7 +70,7 @@ def static_core(env):
         "Rsource rfin 0 50",
         "Rload rfout 0 50",
         ".control",
-        testbench.settle_control(),
+        testbench.settle_control(env),
         ".endc",
         ".end",
     ])

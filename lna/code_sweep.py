@@ -5,7 +5,6 @@ from lna import testbench
 from lna.testbench import ROOT, BenchError
 
 BASE = "v(xdut.xcore.base)"
-EMITTER = "v(xdut.xcore.xgain.emit)"
 REPLICA_NODE = "v(xdut.xcore.x)"
 SUPPLY_NODE = "v(vdd)"
 
@@ -16,7 +15,8 @@ def sweep_code(env, code):
         testbench.preamble(env),
         testbench.fixture(code),
         ".control",
-        testbench.settle_control({"vbase": BASE, "vemit": EMITTER, "vx": REPLICA_NODE, "vdd": SUPPLY_NODE}),
+        testbench.settle_control(env, {"vbase": BASE, "vemit": f"v(xdut.xcore.{testbench.inner(env, 'gain', 'emit')})",
+                                      "vx": REPLICA_NODE, "vdd": SUPPLY_NODE}),
         ".endc",
         ".end",
     ])
@@ -32,7 +32,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     env = testbench.standalone_corner(ROOT / "build" / "code_sweep" / arguments.corner, arguments.corner)
-    print(f"corner {arguments.corner}, {env['vdd']:g} V, {env['temp']:g} C, schematic")
+    print(f"corner {arguments.corner}, {env['vdd']:g} V, {env['temp']:g} C, {env['view']} core")
     print()
     print("| Code | Replica (mA) | Core (mA) | Supply (mA) | VBE of Q1 (mV) | X (mV) | DAC VSD (mV) | Step (uA) | Step over first |")
     print("|---:|---:|---:|---:|---:|---:|---:|---:|---:|")

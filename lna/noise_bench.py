@@ -31,7 +31,7 @@ def main():
         fixture(result.code, ports=False),
         source(env["temp"]),
         ".control",
-        settle_control(),
+        settle_control(env),
         "delete all",
         "noise v(rfout) Vs lin 30 3.1g 6g 1",
         "setplot noise1",

@@ -9,7 +9,6 @@ NODES = {
     "vdd": "v(vdd)",
     "coll": "v(xdut.coll)",
     "base": "v(xdut.xcore.base)",
-    "emit": "v(xdut.xcore.xgain.emit)",
     "x": "v(xdut.xcore.x)",
 }
 RE_ONE_EMITTER = 28.52  # ohm, the kit's re of npn13G2 at Nx = 1, typical corner, 27 C
@@ -32,6 +31,8 @@ def main(argv=None):
 
     env = testbench.standalone_corner(ROOT / "build" / "operating_point" / arguments.corner, arguments.corner)
     model, width, length = resistor_geometry("lna_gain", "Rf")
+    units = testbench.q1_units(env)
+    nodes = {**NODES, "emit": f"v(xdut.xcore.{testbench.inner(env, 'gain', 'emit')})"}
     deck = "\n".join([
         f"* operating point at {arguments.corner}, code {arguments.code}",
         testbench.preamble(env),
@@ -39,10 +40,10 @@ def main(argv=None):
         f"XRcopy rcopy 0 0 {model} w={width} l={length} m=1 b=0",
         "Vrcopy rcopy 0 1",
         ".control",
-        testbench.settle_control(NODES, saves=[f"{unit}[{name}]" for unit in testbench.Q1_UNITS for name in ("gm", "ie")]
+        testbench.settle_control(env, nodes, saves=[f"{unit}[{name}]" for unit in units for name in ("gm", "ie")]
                                  + ["i(vrcopy)"]),
-        "let gm = " + " + ".join(f"{unit}[gm]" for unit in testbench.Q1_UNITS),
-        "let ie = -(" + " + ".join(f"{unit}[ie]" for unit in testbench.Q1_UNITS) + ")",
+        "let gm = " + " + ".join(f"{unit}[gm]" for unit in units),
+        "let ie = -(" + " + ".join(f"{unit}[ie]" for unit in units) + ")",
         "let rf = -1/i(vrcopy)",
         "print gm ie rf",
         ".endc",
@@ -50,7 +51,7 @@ def main(argv=None):
     ])
     log = testbench.run(deck, env["dir"], "op")
     currents = testbench.idle(log)
-    found = testbench.values(log, list(NODES) + ["gm", "ie", "rf"])
+    found = testbench.values(log, list(nodes) + ["gm", "ie", "rf"])
 
     core = currents["core"]
     rs = found["emit"] / found["ie"]

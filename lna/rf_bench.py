@@ -3,8 +3,8 @@ import sys
 import numpy as np
 
 from lna import measure, trim
-from lna.testbench import (CORE_UNITS, NX, OP_AGREEMENT, RESET_CODE, BenchError, corner, fixture, idle, preamble,
-                           run, settle_control, tester_currents, tester_trim, values)
+from lna.testbench import (NX, OP_AGREEMENT, RESET_CODE, BenchError, corner, fixture, idle, preamble,
+                           core_units, run, settle_control, tester_currents, tester_trim, values)
 
 BAND = (3.1e9, 6.0e9)
 CENTRE = 4.5e9
@@ -22,12 +22,12 @@ REPLICA_NODE = "v(xdut.xcore.x)"
 SUPPLY_NODE = "v(vdd)"
 
 
-def wide_control(code):
+def wide_control(env, code):
     lines = []
     for name, scale in CAP_SCALES.items():
         if name in RESCALED:
             lines += [f"alterparam ind_cap_scale={scale}", "reset", "op",
-                      f"let core_op_{name} = {' + '.join(CORE_UNITS)}", f"print core_op_{name}"]
+                      f"let core_op_{name} = {' + '.join(core_units(env))}", f"print core_op_{name}"]
         lines += [f"let l2_cap_{name} = {L2_CAP}", f"print l2_cap_{name}",
                   f"sp dec 100 {WIDE[0]:g} {WIDE[1]:g} 0", f"wrdata sparam_{code}_{name}.dat S_1_1 S_1_2 S_2_1 S_2_2"]
     return lines
@@ -39,14 +39,14 @@ def sweep(env, code):
         preamble(env),
         fixture(code),
         ".control",
-        settle_control({"replica_node_v": REPLICA_NODE, "supply_v": SUPPLY_NODE}),
+        settle_control(env, {"replica_node_v": REPLICA_NODE, "supply_v": SUPPLY_NODE}),
         "delete all",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
         "sp lin 200 0.1g 20g 0",
         f"wrdata sparam_{code}.dat S_1_1 S_1_2 S_2_1 S_2_2",
-        *wide_control(code),
+        *wide_control(env, code),
         ".endc",
         ".end",
     ])

@@ -87,9 +87,9 @@ Rload rfout 0 50
 Cdet rfout 0 150f
 """,
         ".control",
-        f"save {saves} {' '.join(testbench.CORE_UNITS)}",
+        f"save {saves} {' '.join(testbench.core_units(env))}",
         f"tran 10n {END:.12e} 0",
-        f"let {testbench.CORE} = {' + '.join(testbench.CORE_UNITS)}",
+        f"let {testbench.CORE} = {' + '.join(testbench.core_units(env))}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",

@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-HIERARCHY = ("spice/lna_ind.spice", "spice/lna_core.spice", "spice/lna_rf.spice")
+HIERARCHY = ("spice/lna_ind.spice", "spice/lna_rf.spice")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 TESTER_TEMP = 27
@@ -48,9 +48,11 @@ def corner():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
     return {
+        "view": view_of(netlist),
         "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "netlist": netlist,
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "name": os.environ["SIGNOFF_CORNER"],
         "temp": float(os.environ["SIGNOFF_TEMP"]),
@@ -84,12 +86,15 @@ def preamble(env, temp=None, vdd=None):
 
 # CORNERS OUTSIDE SIGNOFF
 
-CELLS = ("lna_gain", "lna_bias", "lna_dac", "lna_iref", "lna_out", "lna_decap")
 CORNER_FILES = (ROOT / "signoff" / "lna.limits.toml", ROOT / "signoff" / "lna_project.toml")
+EXTRACTED = ROOT / "build" / "layout" / "lna_core.strapped.spice"
 
 
-def standalone_corner(folder, name="tt", temp=None, vdd=None):
-    """Header and cell netlist of a configured corner without mismatch, for runs that signoff does not make."""
+def standalone_corner(folder, name="tt", temp=None, vdd=None, view="extracted"):
+    """Header and core netlist of a configured corner without mismatch, for runs that signoff does not make.
+
+    view is the drawn core as extracted, or the schematic leaves with their estimated wire loads.
+    """
     corners = {}
     for path in CORNER_FILES:
         try:
@@ -117,15 +122,14 @@ def standalone_corner(folder, name="tt", temp=None, vdd=None):
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
 
-    parts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"{path} is missing: run make netlist first")
-        parts.append(path.read_text())
-    (folder / "cells.spice").write_text("\n".join(parts))
-    return {"header": folder / "header.spice", "netlist": folder / "cells.spice", "dir": folder, "name": name,
-            "temp": temp, "vdd": vdd, "seed": ""}
+    views = {"extracted": EXTRACTED, "schematic": ROOT / "build" / "netlist" / "lna_core_loaded.spice"}
+    if view not in views:
+        raise BenchError(f"no view {view}")
+    if not views[view].is_file():
+        raise BenchError(f"{views[view]} is missing: make builds it")
+    (folder / "cells.spice").write_text(views[view].read_text())
+    return {"view": view, "header": folder / "header.spice", "netlist": folder / "cells.spice", "dir": folder,
+            "name": name, "temp": temp, "vdd": vdd, "seed": ""}
 
 
 # FIXTURE
@@ -152,13 +156,42 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
     return text
 
 
-Q1_UNITS = tuple(f"@q.xdut.xcore.xgain.xq1_{unit}.qnpn13g2" for unit in range(1, NX + 1))
-CORE_UNITS = tuple(f"{unit}[ic]" for unit in Q1_UNITS)
-CORE = "core_ic"
-REPLICA = "@q.xdut.xcore.xbias.xqr.qnpn13g2[ic]"
+# PROBES
+# The extraction is flat, so a leaf's device or net x1/n of the schematic is x1_n there.
+
+CORE = "core_ic"  # the eight Q1 collector currents summed
 
 
-def settle_control(voltages=None, saves=()):
+def view_of(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the cell netlist {netlist}: {error.strerror}") from error
+    if re.search(r"^\.subckt\s+lna_gain\b", text, re.MULTILINE | re.IGNORECASE):
+        return "schematic"
+    if re.search(r"^xgain_xq1_1\s", text, re.MULTILINE | re.IGNORECASE):
+        return "extracted"
+    raise BenchError(f"{netlist} holds neither the schematic leaves nor the extracted core")
+
+
+def inner(env, leaf, name):
+    """Node or device name of a leaf inside lna_core, as the view spells it."""
+    return f"x{leaf}{'.' if env['view'] == 'schematic' else '_'}{name}"
+
+
+def q1_units(env):
+    return [f"@q.xdut.xcore.{inner(env, 'gain', f'xq1_{unit}')}.qnpn13g2" for unit in range(1, NX + 1)]
+
+
+def core_units(env):
+    return [f"{unit}[ic]" for unit in q1_units(env)]
+
+
+def replica(env):
+    return f"@q.xdut.xcore.{inner(env, 'bias', 'xqr')}.qnpn13g2[ic]"
+
+
+def settle_control(env, voltages=None, saves=()):
     """Ramp from 0 V and measure the idle currents, then solve the operating point for comparison.
 
     voltages maps a measure name to a node voltage averaged over the same settled window.
@@ -167,17 +200,18 @@ def settle_control(voltages=None, saves=()):
     window = (SETTLE_END - 2e-6, SETTLE_END - 1e-6, SETTLE_END)
     extra = "".join(f"meas tran {name} avg {node} from={window[1]} to={window[2]}\n"
                     for name, node in voltages.items())
-    return f"""save i(vsup) {" ".join(CORE_UNITS)} {REPLICA} {' '.join(voltages.values())} {' '.join(saves)}
+    units = core_units(env)
+    return f"""save i(vsup) {" ".join(units)} {replica(env)} {' '.join(voltages.values())} {' '.join(saves)}
 tran 10n {SETTLE_END} 0
-let core_ic = {" + ".join(CORE_UNITS)}
+let {CORE} = {" + ".join(units)}
 meas tran idd_early avg i(vsup) from={window[0]} to={window[1]}
 meas tran idd_tran avg i(vsup) from={window[1]} to={window[2]}
 meas tran core_tran avg {CORE} from={window[1]} to={window[2]}
-meas tran replica_tran avg {REPLICA} from={window[1]} to={window[2]}
+meas tran replica_tran avg {replica(env)} from={window[1]} to={window[2]}
 {extra}op
 let idd_op = i(vsup)
-let core_op = {" + ".join(CORE_UNITS)}
-let replica_op = {REPLICA}
+let core_op = {" + ".join(units)}
+let replica_op = {replica(env)}
 print idd_op core_op replica_op
 """
 
@@ -271,7 +305,7 @@ def tester_currents(env, folder, code, name):
         preamble(env, temp=TESTER_TEMP, vdd=TESTER_VDD),
         fixture(code),
         ".control",
-        settle_control(),
+        settle_control(env),
         ".endc",
         ".end",
     ])

@@ -24,7 +24,7 @@ def main():
 
     constants = {
         "generator": GENERATOR,
-        "note": "generated file: typical corner, 27 C, 1.2 V, schematic netlist; fixed_units is measured "
+        "note": f"generated file: typical corner, 27 C, 1.2 V, {env['view']} core; fixed_units is measured "
                 "from the core currents at codes 0 and 31",
         "idd_reset_ma": round(reset["idd"] * 1e3, 5),
         "core_reset_ma": round(reset["core"] * 1e3, 5),

@@ -26,3 +26,35 @@ def test_nan_without_recovery_fails():
 def test_usual_failures_still_fail():
     log = (CASES / "nan_settled_op.log").read_text() + "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
     assert len(fatal_lines(log)) == 1
+
+
+# VIEWS AND PROBES
+
+def test_views_name_their_probes(tmp_path):
+    from lna.testbench import inner, q1_units, replica, view_of
+
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt lna_gain RFIN BASE COLL LF_A LF_B VSS\nXQ1_1 COLL BASE EMIT VSS npn13G2 Nx=1\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt lna_core VDD VSS\nXgain_XQ1_1 COLL base xgain_emit_strap1 VSS npn13g2 nx=1\n.ends\n")
+
+    env = {"view": view_of(schematic)}
+    assert env["view"] == "schematic"
+    assert q1_units(env)[7] == "@q.xdut.xcore.xgain.xq1_8.qnpn13g2"
+    assert replica(env) == "@q.xdut.xcore.xbias.xqr.qnpn13g2[ic]"
+
+    env = {"view": view_of(extracted)}
+    assert env["view"] == "extracted"
+    assert q1_units(env)[0] == "@q.xdut.xcore.xgain_xq1_1.qnpn13g2"
+    assert inner(env, "gain", "emit") == "xgain_emit"
+
+
+def test_unknown_netlist_fails(tmp_path):
+    from lna.testbench import BenchError, view_of
+
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt something A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(BenchError, match="neither"):
+        view_of(path)
+    with pytest.raises(BenchError, match="cannot read"):
+        view_of(tmp_path / "absent.spice")

@@ -21,8 +21,8 @@ T {One emitter at the core's current
 density, so the core runs at
 N = 8 times the replica current} -20 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 300 -120 0 0 {name=Rse
-w=1e-6
-l=0.3e-6
+w=1.26e-6
+l=0.5e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -30,9 +30,9 @@ b=0
 m=1}
 C {lab_pin.sym} 300 -150 0 0 {name=l5 sig_type=std_logic lab=QE}
 C {lab_pin.sym} 300 -90 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {11.1 ohm, 8 times Rs of the core (same
-rsil at one eighth of the width), so
-the emitter drops cancel} 280 -40 0 0 0.25 0.25 {}
+T {9.9 ohm. With QR's 1.3 ohm of drawn strap
+and return it is 8 times the core's emitter
+side with its straps, so the emitter drops cancel} 280 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=Rb1
 w=1e-6
 l=4.0e-6
@@ -113,7 +113,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1440 -150 0 0 {name=l21 sig_type=std_logic lab=N7}
 C {lab_pin.sym} 1440 -90 0 0 {name=l22 sig_type=std_logic lab=QB}
-T {2.0 kohm each, 16 kohm in all. Eight copies of the Rb unit
+T {1.1 kohm each, 8.8 kohm in all. Eight copies of the Rb unit
 in series give 8 times Rb, so the base-current drops
 cancel and beta drops out} 580 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1620 -120 0 0 {name=Cbx
@@ -139,10 +139,10 @@ b=0
 m=1}
 C {lab_pin.sym} 2000 -150 0 0 {name=l25 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2000 -90 0 0 {name=l26 sig_type=std_logic lab=BASE}
-T {2.0 kohm. Base current drops up to 90 mV
-across it at slow_hot, which the DAC's
-headroom can just take. Its noise current is
-2.5% of the source's} 1980 -40 0 0 0.25 0.25 {}
+T {1.1 kohm. Holds the base-current drop near
+55 mV, so the DAC units keep 4VT at 1.08 V and
+85 C with high rppd. Its noise current is
+4.5% of the source's} 1980 -40 0 0 0.25 0.25 {}
 T {DECOUPLING} 2380 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -120 0 0 {name=Cdec
 model=cap_cmim

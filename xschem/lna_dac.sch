@@ -84,7 +84,9 @@ C {lab_pin.sym} 1020 -150 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -120 0 0 {name=l14 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1020 -90 2 0 {name=l15 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 -120 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {42 units of 360u/1u} 980 -40 0 0 0.25 0.25 {}
+T {42 units of 360u/1u. Code 31 gives 1.25
+times the reset current, the range that
+process and the replica's draw ask for} 980 -40 0 0 0.25 0.25 {}
 T {WEIGHTED UNITS} 1280 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 1300 -120 0 0 {name=MU0
 l=1u

@@ -81,8 +81,8 @@ The kit draws one emitter-area factor per instance,
 so eight units average it. 9 mA, 1.1 mA an emitter,
 fT within 7% of peak} -1620 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 300 -120 0 0 {name=Rs
-w=8e-6
-l=0.3e-6
+w=10.4e-6
+l=0.5e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -90,8 +90,9 @@ b=0
 m=1}
 C {lab_pin.sym} 300 -150 0 0 {name=l5 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 300 -90 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {1.4 ohm, mostly contact. With RE 3.6
-and 1/gm about 3.7 ohm it comes near
+T {1.20 ohm, mostly contact. The emitter straps and
+ground return add 0.17 ohm, drawn, and with RE 3.6
+and 1/gm about 3.7 ohm the emitter side comes near
 Rf (Rs + RE + 1/gm) = 50^2 at 9 mA} 280 -40 0 0 0.25 0.25 {}
 T {FEEDBACK} 580 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=Rf

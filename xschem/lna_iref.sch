@@ -45,7 +45,7 @@ T {K = 8 copies of MPA,
 own well at NR} 280 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=R1
 w=1u
-l=55.4u
+l=53.4u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -54,8 +54,9 @@ m=1}
 C {lab_pin.sym} 600 -150 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -90 0 0 {name=l10 sig_type=std_logic lab=NR}
 T {Sets the centre, Irep goes
-as R^-1.07. 63.6 um puts the
-core at 9.0 mA at code 16} 580 -40 0 0 0.25 0.25 {}
+as R^-1.07. 53.4 um puts the
+typical core at 9.8 mA at code 16,
+so both process ends trim inside} 580 -40 0 0 0.25 0.25 {}
 T {NMOS CASCODE MIRROR} 980 -220 0 0 0.4 0.4 {}
 C {sg13_lv_nmos_junction.sym} 1000 -120 0 0 {name=MNBC
 l=1u
