@@ -4,9 +4,10 @@ Design review
 The plan was given, with the requirements, to reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show. A second set of
 cases came later from a reading of the plan and the specification, with nothing simulated.
-The table keeps each finding, what the design does about it and the run that covers it.
-Figures are from the schematic, from the runs named in the last column. Rows
-that are still open stand in ``signoff/pending``.
+Then the first whole circuit was read and simulated in the same way, and the revised plan read
+once more. The tables keep each finding, what the design does about it and the run that covers
+it. Figures are from the extracted core in the runs named in the last column, unless a row says
+schematic. Rows that are still open stand in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -32,9 +33,10 @@ Findings on the plan
    * - R2
      - About 7 mA at 1 to 2 mA an emitter cannot meet Rf (Rs + RE + 1/gm) = 50^2.
      - serious
-     - Q1 has 8 emitters at 1.13 mA each, 9.0 mA of core, and the supply takes 10.2 mA at
-       tt. Rs is 1.4 ohm, most of it contact, RE 3.6 ohm and 1/gm 4.0 ohm, so the emitter
-       side is 9.0 ohm. Rf is 294 ohm (see R3), which asks for 8.5 ohm, and S11 is -10.7 dB.
+     - Q1 is eight unit devices at 1.13 mA each, 9.0 mA of core, and the supply takes 10.1 mA
+       at tt after trim. Rs is 1.20 ohm drawn plus 0.17 ohm of strap and return, RE 3.6 ohm
+       and 1/gm 3.8 ohm at code 16, so the emitter side is 8.7 ohm. Rf is 290 ohm (see R3),
+       which asks for 8.6 ohm, and S11 is -11.7 dB.
      - ``make operating-point`` prints the current per emitter and the emitter-side sum
        against 50^2/Rf; rf bench ``core_ma`` and ``idd_ma``.
    * - R3
@@ -42,29 +44,29 @@ Findings on the plan
        rppd with slow HBT at -20 C was not a CI corner.
      - serious
      - Lf (3 nH) lifts the top of the band and the slow corners pair low rppd with slow HBT.
-       Rf is 294 ohm, above the planned 255 to 285 ohm, to make up the stabiliser's and the
-       bias's loss. The centre at tt is 12.88 dB. The row still misses at slow_hot and
-       slow_cold under mismatch (worst 11.11 dB), because the corner and mismatch spread is
-       3.2 dB against a 3 dB window.
+       Rf is 290 ohm, above the planned 255 to 285 ohm, to make up the stabiliser's and the
+       bias's loss. With Q1 as eight units (E1) the row is met: 11.73 to 14.35 dB over five
+       corners and 10 samples, 12.91 to 13.17 dB at tt.
      - rf bench ``s21_4g5_db`` at five corners with 10 samples;
        ``doc/attempts/s21_4g5_trimmed.rst``.
    * - R4
      - K falls roughly as 1/gm, so a stage sized at the trimmed code is unstable at codes 16
        and 31 at fast_cold.
      - serious
-     - Rst (100 ohm) with Cst (0.17 pF) is sized at code 31, fast_cold, where K is 1.06
-       nominal and 1.014 in the worst sample. K and delta are taken at codes 0, 16, 31 and
-       the trimmed code, and the bench prints the code of the worst.
+     - Rst (100 ohm) with Cst (0.17 pF) is sized at code 31, fast_cold. With the wide-band
+       damping of E3 the least K there is 1.116 nominal and 1.112 in the worst sample. K and
+       delta are taken at codes 0, 16, 31 and the trimmed code, and the bench prints the code
+       of the worst.
      - rf bench ``k_min``, ``k_min_code``, ``delta_max`` at five corners.
    * - R5
      - The noise budget left out the (1 + 1/S21)^2 factor and the kit's base resistance, and
        a source at 85 C would hide 0.4 dB.
      - serious
      - The source is held at 290 K with ``dtemp`` and the output termination's noise is taken
-       out, both from the per-device ``.noise`` output. Rb is 2.0 kohm, not 5 kohm, because
-       the base current's drop across a larger Rb takes the DAC out of saturation at
-       slow_hot; its share of the added noise is 2.3% at tt. NF is 3.75 dB at tt and
-       4.89 dB at slow_hot.
+       out, both from the per-device ``.noise`` output. Rb is 1.1 kohm, not 5 kohm, because
+       the base current's drop across a larger Rb takes the DAC out of saturation at 85 C and
+       1.08 V (E6); its share of the added noise is 4.2% at tt (schematic). NF is 3.80 dB at
+       tt and 4.93 dB at slow_hot.
      - noise bench at five corners; it writes ``noise_table.csv`` with each device's share.
    * - R6
      - A pulse run from power-up at a 5 ps maximum step over 15 us takes hours.
@@ -75,18 +77,18 @@ Findings on the plan
    * - R7
      - Self-heating puts the core about 6% above N times the replica.
      - minor
-     - The ratio is printed. The electrothermal error is 2.9% at tt and 8.1% at fast_cold
+     - The ratio is printed. The electrothermal error is 1.9% at tt and 5.0% at fast_cold
        without mismatch. Mismatch dominates it (the kit draws a 10% emitter-area spread for
-       every HBT): -10% to +16% over 10 samples at tt. The tester trim takes it out of the
-       core current, and the DAC's range is spent on it.
+       every HBT instance, and the replica is one): -14% to +9% over 10 samples at tt. The
+       tester trim takes it out of the core current, and the DAC's range is spent on it.
      - rf bench ``mirror_error_pct``, 10 samples at five corners.
    * - R8
      - Charge sharing on a code change dips the DAC gate line and the core with it.
      - minor
      - The gate line carries 29 pF of MIM, and every switch is sized with its group so each
        group charges with one time constant.
-     - Code-step transient from the DAC design runs; the LE load through kobuwb_lna is not
-       built yet.
+     - ``make code-step``: 15 to 16 settles within 1% in 0.71 us at tt and 0.76 us at
+       slow_cold (``doc/crossings.rst``); the LE load through kobuwb_lna is not built yet.
    * - R9
      - A failed operating point silently becomes a transient one in S-parameter and noise runs.
      - minor
@@ -103,25 +105,30 @@ Findings on the plan
    * - R11
      - Rs is the size of the emitter strap, which capacitance-only extraction does not see.
      - minor
-     - Not built yet: the layout is later work.
-     - Extracted rf run, later.
+     - The emitter and ground return are drawn wide, and the layout script computes them
+       (0.17 ohm for the core, 1.27 ohm for the replica). Rs and Rse are sized with them
+       present, and ``layout/straps.py`` puts them in the extracted netlist as series
+       elements.
+     - ``signoff run signoff/lna.toml`` on the extracted core; ``doc/extracted.rst``.
    * - R12
      - The DAC's VSD(sat) is not under 100 mV at -20 C in moderate inversion.
      - minor
      - The units are in weak inversion (W/L = 360 a unit, inversion coefficient 0.22 at tt
-       and 0.30 at slow_cold). Lowering Rb to 2 kohm keeps X at 0.95 V at slow_cold, which
-       leaves the units 124 mV at the slow corner's trimmed code.
-     - ``make operating-point`` at slow_cold prints ``dac_vsd_mv``; rf bench at slow_cold.
+       and 0.30 at slow_cold). With Rb at 1.1 kohm the units keep 128 mV at slow_cold at its
+       trimmed code, and at least 134 mV in every sample at 1.08 V (E6).
+     - ``make operating-point`` at slow_cold prints ``dac_vsd_mv``; rf bench
+       ``dac_vsd_mv`` at every corner and sample.
    * - R13
      - L2's Q = 10 loss drops 70 to 80 mV.
      - minor
      - Restated. L2 is 3.5 nH with 9.9 ohm of series loss, about 90 mV at 9 mA. Q1 keeps
-       VCE of 1.0 V at slow_cold.
+       VCE of 0.99 V at slow_cold.
      - ``make operating-point`` at slow_cold prints ``vce_q1_v``.
    * - R14
      - The trim range was quoted the wrong way round.
      - minor
-     - Code 0 corrects a reading 1.33 times high and code 31 one 0.81 times low.
+     - With 44.0 fixed units as measured and the typical part at code 11, code 0 corrects a
+       reading 1.26 times the typical one and code 31 one 0.74 times it.
      - ``tests/test_trim.py`` at both ends of the range.
 
 Cases from the second reading
@@ -156,9 +163,12 @@ Cases from the second reading
      - Emitter wiring resistance taken out of Rs is never put back in the simulated netlist,
        so extracted S21 reads about 0.2 dB high.
      - minor
-     - Not built yet. The layout script will insert the computed strap and return resistance
-       as series elements at Q1's and QR's emitters in the extracted and schematic netlists.
-     - Pending with the layout.
+     - The layout script computes the strap and return resistance, and ``layout/straps.py``
+       inserts it as series elements at each Q1 unit, each half of Rs, QR and Rse in the
+       simulated netlist. The kit's ``Rparasitic`` subcircuit is refused there by signoff, so
+       they are plain resistors with its temperature coefficient. The schematic view carries
+       no straps; Rs and Rse are sized for the drawn core.
+     - ``signoff run signoff/lna_core.toml`` and ``signoff/lna.toml``.
    * - C4
      - "Latched on LE" allows register designs that need different host sequences.
      - minor
@@ -166,3 +176,127 @@ Cases from the second reading
        holding register on the rising edge of LE with SCK idle low, with minimum SCK to LE
        spacings in its description and both clocks constrained in the flow.
      - Pending with lna_trim.
+
+Findings on the first whole circuit
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Test or run
+   * - E1
+     - Q1 as one Nx = 8 device moves with one 10% emitter-area draw, and S21 at 4.5 GHz after
+       trim spread by 0.28 dB sigma at slow_hot.
+     - serious
+     - Q1 is eight Nx = 1 instances, drawn in one row with QR in the middle and a dummy at
+       each end. The benches sum the eight collector currents.
+     - ``s21_4g5_trimmed`` met at five corners with 10 samples (11.73 to 14.35 dB).
+   * - E2
+     - Slow MOS with high rppd needs codes 31.6 to 34.2 in 3 of 10 samples.
+     - serious
+     - 42 fixed units, the typical part set to trim to code 11, and the fixed units in the
+       trim constants measured. The crossing is the corner slow_highres_hot of
+       ``signoff/lna_project.toml``.
+     - ``trim_code_margin`` met: codes 4 to 28 over tt, slow_hot, fast_hot and
+       slow_highres_hot with 10 samples.
+   * - E3
+     - With the spirals' substrate capacitance, K falls below 1 above 10 GHz and to 0.12 at
+       40 GHz.
+     - serious
+     - lna_ind carries 9.2 fF per nH at each end. Rlf (242 ohm across Lf) and Rsnub with
+       Csnub (50 ohm, 75 fF at the collector) are kit devices inside the core.
+     - ``rollett_k_wide`` and ``rollett_delta_wide`` met at six corners, capacitance at half,
+       once and twice (least K 1.113, fast_cold).
+   * - E4
+     - The gain rises through the band and past it, and the detector integrates the noise to
+       20 GHz.
+     - serious in use
+     - The same damping rolls the gain off. S21 at 10 GHz is 11.57 dB and at 20 GHz 5.83 dB at
+       tt; the output noise to 20 GHz is 6.6 dB above its in-band part.
+     - rf bench ``s21_10g_db``, ``s21_20g_db``; noise bench ``wideband_noise_excess_db``.
+   * - E5
+     - Seven-digit PWL times give 400 zero-length steps.
+     - minor
+     - 13 digits, and the generator refuses a time that does not increase.
+     - ``tests/test_stimulus.py``; pulse logs without PWL warnings.
+   * - E6
+     - The DAC units keep 72 to 102 mV at slow_hot, so steps above code 16 are up to 44% short.
+     - serious
+     - Rb 1.1 kohm and the range re-centred. The units keep at least 134 mV in every sample at
+       slow_hot and slow_highres_hot. On a nominal part driven past its trimmed code the
+       steps still fall, to 0.84 of the first at code 28 at slow_highres_hot.
+     - rf bench ``dac_vsd_mv``; ``make code-sweep``.
+   * - E7
+     - A supply step swings the core by about 40% for 0.5 us.
+     - minor
+     - Recorded: +34% and -30%, back within 5% in 0.47 and 0.54 us, output -0.86 to +0.60 dB.
+     - ``make supply-step``; ``doc/crossings.rst``.
+   * - E8
+     - The HBT model's NaN message passed the benches' error filter.
+     - minor
+     - It comes from a diverging first Newton step of an operating point, which gmin
+       stepping recovers. It is fatal except in the two places where that was shown.
+     - ``tests/test_testbench.py`` with logs in ``tests/cases/``.
+   * - E9
+     - README results typed by hand drift from the runs.
+     - minor
+     - Not built yet: the README names the run of each figure, and the table is typed from
+       it. A target that writes it comes with the datasheet.
+     - Pending with the datasheet.
+   * - E10
+     - The schematics are grids of labels, with junction values typed by hand.
+     - minor
+     - Not done. The leaves are still labelled rather than wired, and as, ad, ps and pd are
+       typed; LVS now compares the drawn devices with them.
+     - ``signoff run signoff/lna_core.toml`` (lvs).
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Test or run
+   * - F1
+     - Widening the DAC's range alone takes K at code 31, fast_cold below 1.
+     - serious
+     - K moved less with the current than the plan's I^-0.93 (1.062 to 1.058 for 7% more at
+       code 31, schematic before the damping), and the damping of E3 lifted it. The range is 1.25 times the reset current
+       at code 31. A second replica unit was tried and dropped: it cut the mirror error only
+       by 1/sqrt(2) for 1.1 mA more supply.
+     - rf bench ``k_min`` at code 31, fast_cold: 1.116.
+   * - F2
+     - The trim constants do not follow the DAC.
+     - serious
+     - ``make trim-constants`` measures the fixed units from the core currents at codes 0 and
+       31. A test compares them with the netlisted lna_dac. The row on the core current after
+       trim is unmet in 3 of 40 samples.
+     - ``tests/test_trim.py``; ``core_after_trim`` in ``signoff/pending``;
+       ``doc/attempts/core_after_trim.rst``.
+   * - F3
+     - A model fitted at the compared points measures only its fit.
+     - serious
+     - Not built yet: the model is later work.
+     - Pending with lna_model.
+   * - F4
+     - Stability could pass on loss that no drawn device carries.
+     - serious
+     - lna_ind keeps a fixed series R for Q = 10 at 4.5 GHz. The loss is Rlf, Rsnub and Csnub
+       in lna_gain, drawn in the core. It costs nothing in band: S21 at 4.5 GHz rose 0.22 dB
+       and NF at slow_hot fell 0.05 dB (schematic).
+     - ``rollett_k_wide`` at half, once and twice the capacitance.
+   * - F5
+     - Pulse and startup never run with the logic.
+     - serious
+     - Not built yet: kobuwb_lna is later work.
+     - Pending with kobuwb_lna.

@@ -72,3 +72,70 @@ Start-up ramp from 1 V
 The 1 ms ramp of the startup bench first started at 1 V, because ``vector(4)`` fills its
 elements with 0, 1, 2 and 3 and only two of them were overwritten. The first time value is now
 set to 0 as well.
+
+S21 spread from one Nx = 8 device
+---------------------------------
+Q1 was one npn13G2 with Nx = 8. The kit draws one emitter-area factor of 10% sigma for each
+instance, whatever its Nx, so the whole core moved with one draw and S21 at 4.5 GHz after trim
+spread by 0.28 dB sigma at slow_hot (11.11 to 11.96 dB over 10 samples). Q1 is now eight Nx = 1
+instances in the order they are drawn, and the benches sum their collector currents.
+
+Trim out of codes at slow MOS with high rppd
+--------------------------------------------
+With 48 fixed units and the typical part at code 16, ss MOS with high rppd read 8.0 to 9.6 mA
+at the tester, and 3 of 10 samples needed codes 31.6 to 34.2. The replica's single HBT moves
+the core by about 6.5% sigma against it, and the range was centred on the typical part where
+process and mismatch ask for it asymmetrically. The DAC now has 42 fixed units and the typical
+part reads its core at 9.8 mA at code 16, so it trims to about code 13. The fixed-unit count in
+the trim constants is measured from codes 0 and 31 (44.0), not typed.
+
+DAC out of headroom at 85 C and 1.08 V
+--------------------------------------
+At ss MOS with high rppd, 85 C and 1.08 V, X sat 100 to 110 mV below the supply at the codes
+that parts trim to. Every unit sags as X rises, so each code step came out 14 to 24% short of
+the first one. The base-current drop across Rb was 90 mV of it. Rb is now 1.1 kohm (8 Rb 8.8
+kohm), which leaves the units at least 134 mV at every trimmed sample there. The price is 0.05
+dB of NF at slow_hot.
+
+Lf resonance with the spiral's capacitance
+------------------------------------------
+Once the inductor model carried its substrate capacitance (9.2 fF per nH at each end), Lf became
+a series resonator at 15 to 20 GHz that turned the feedback positive, and K fell to -0.84 at
+fast_cold, code 31. Rlf (242 ohm rppd across Lf) damps it, and Rsnub with Csnub (50 ohm, 75 fF)
+loads the collector from about 20 GHz. Both are needed. K now holds above 1.1 from 0.1 to 100 GHz
+at half, once and twice the capacitance, and S21 rolls off above 6 GHz.
+
+Repeated pulse times
+--------------------
+The pulse source wrote its PWL times with seven digits, so 400 of its 802 steps had zero length
+and the 5 ps pulse became a 10 ps staircase. The generator now writes 13 digits and refuses a
+time that does not increase.
+
+HBT NaN message in the logs
+---------------------------
+ngspice prints "temperature limiting function received NaN" from the HBT self-heating model
+when the first Newton step of an operating point diverges, and gmin stepping then recovers. The
+benches passed it unexamined. It is now fatal except after the settled transient's operating
+point (whose result is compared with the transient) and at a transient's start from 0 V where
+every node solves to zero.
+
+Rsil shorter than the kit allows
+--------------------------------
+Rs and Rse were rsil of 0.3 um length, which the kit's DRC deck refuses (Rsil.a, Rsil.f, 0.5 um
+least). Both are now 0.5 um long and wider, and sized with the drawn emitter straps and ground
+returns present (0.17 ohm for the core, 1.27 ohm for the replica).
+
+Extracted DAC of 2300 devices
+-----------------------------
+Magic extracts every finger of the DAC array as its own MOS. A settled transient of the
+extracted core took about 3 minutes. The extraction post-process now joins fingers on the same
+four nets into one device of the schematic's form, and drops the dummies whose terminals all sit
+on one net. The dummy HBTs with floating inner nodes had also left the operating point with a
+singular matrix.
+
+Mismatch draws follow the netlist
+---------------------------------
+The fixed seeds give each device its draw in netlist order, so the extracted core met other
+draws than the schematic. Sample 1 at ss MOS with high rppd read 0.77 of the typical supply
+current and trimmed to code 31. The reference resistor was shortened from 55.4 to 53.4 um to
+give both ends of the range their two codes on the extracted core.

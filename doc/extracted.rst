@@ -1,0 +1,55 @@
+Extracted core against the schematic
+====================================
+
+The drawn core is ``layout/lna_core.tcl``. Magic extracts it with capacitance only, and
+``layout/straps.py`` puts back the emitter straps and ground returns that the script works out
+from the drawn metal (0.19 to 0.23 ohm a Q1 unit, 0.20 ohm drop and 0.13 ohm return for each
+half of Rs, 1.07 ohm for QR and 0.20 ohm for Rse's return). It also joins the DAC's parallel
+fingers into the schematic's devices. The schematic view is the xschem leaves with their
+estimated wire and plate loads and without the straps.
+
+The extracted figures are from ``signoff run signoff/lna.toml``, the schematic ones from ``make
+schematic-run`` (``signoff sim benches/schematic.toml``), on the same design. Both trim each
+part as the tester does. The worst corner is over tt, slow_hot, slow_cold, fast_hot and
+fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Extracted, tt
+     - Schematic, worst
+     - Extracted, worst
+   * - S21, least over 3.1 to 6 GHz
+     - 12.54 dB
+     - 12.39 dB
+     - 11.39 dB, slow_hot
+     - 11.23 dB, slow_hot
+   * - S21 at 4.5 GHz, 10 samples a corner
+     - 13.03 to 13.25 dB
+     - 12.91 to 13.17 dB
+     - 11.86 to 14.44 dB
+     - 11.73 to 14.35 dB
+   * - S11, greatest over 3.1 to 6 GHz
+     - -12.26 dB
+     - -11.73 dB
+     - -11.90 dB, fast_hot
+     - -11.43 dB, fast_hot
+   * - Noise figure, greatest over 3.1 to 6 GHz
+     - 3.69 dB
+     - 3.80 dB
+     - 4.82 dB, slow_hot
+     - 4.93 dB, slow_hot
+   * - Rollett K, least to 20 GHz
+     - 1.138
+     - 1.145
+     - 1.109, fast_cold
+     - 1.116, fast_cold
+
+The extraction costs 0.15 dB of S21 and adds 0.11 dB of noise figure. Most of both is the 0.17
+ohm of emitter strap and return that the schematic does not carry, which degenerates the
+stage and adds its own noise. The DAC's wiring (9.7 pF over the whole core) sits on nodes that
+RF does not reach. The slow_hot noise figure is left 0.07 dB inside its limit, the tightest
+margin of the design. The samples differ between the views, since the fixed seeds give each
+device its draw in netlist order.
