@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met on the way, with its cause and the fix that is now in the design. Figures are
-from the schematic, from the runs named.
+from the schematic, from the runs named, unless a note says they are from the extracted core.
 
 DAC out of headroom at slow_hot
 -------------------------------
@@ -94,7 +94,8 @@ DAC out of headroom at 85 C and 1.08 V
 At ss MOS with high rppd, 85 C and 1.08 V, X sat 100 to 110 mV below the supply at the codes
 that parts trim to. Every unit sags as X rises, so each code step came out 14 to 24% short of
 the first one. The base-current drop across Rb was 90 mV of it. Rb is now 1.1 kohm (8 Rb 8.8
-kohm), which leaves the units at least 134 mV at every trimmed sample there. The price is 0.05
+kohm), which leaves the units at least 134 mV at every trimmed sample there (extracted core,
+``signoff run signoff/lna_project.toml``). The price is 0.05
 dB of NF at slow_hot.
 
 Lf resonance with the spiral's capacitance
@@ -103,7 +104,8 @@ Once the inductor model carried its substrate capacitance (9.2 fF per nH at each
 a series resonator at 15 to 20 GHz that turned the feedback positive, and K fell to -0.84 at
 fast_cold, code 31. Rlf (242 ohm rppd across Lf) damps it, and Rsnub with Csnub (50 ohm, 75 fF)
 loads the collector from about 20 GHz. Both are needed. K now holds above 1.1 from 0.1 to 100 GHz
-at half, once and twice the capacitance, and S21 rolls off above 6 GHz.
+at half, once and twice the capacitance (extracted core, ``signoff run
+signoff/lna_project.toml``), and S21 rolls off above 6 GHz.
 
 Repeated pulse times
 --------------------
@@ -136,6 +138,6 @@ singular matrix.
 Mismatch draws follow the netlist
 ---------------------------------
 The fixed seeds give each device its draw in netlist order, so the extracted core met other
-draws than the schematic. Sample 1 at ss MOS with high rppd read 0.77 of the typical supply
+draws than the schematic (``signoff run signoff/lna_project.toml``). Sample 1 at ss MOS with high rppd read 0.77 of the typical supply
 current and trimmed to code 31. The reference resistor was shortened from 55.4 to 53.4 um to
 give both ends of the range their two codes on the extracted core.

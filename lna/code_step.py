@@ -52,7 +52,7 @@ Cdet rfout 0 150f
         ".control",
         f"save v(vdd) {GATE_LINE} {' '.join(testbench.core_units(env))}",
         f"tran 10n {END:.12e} 0",
-        f"let {testbench.CORE} = {' + '.join(testbench.core_units(env))}",
+        testbench.core_sum(env),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",

@@ -187,6 +187,10 @@ def core_units(env):
     return [f"{unit}[ic]" for unit in q1_units(env)]
 
 
+def core_sum(env):
+    return f"let {CORE} = {' + '.join(core_units(env))}"
+
+
 def replica(env):
     return f"@q.xdut.xcore.{inner(env, 'bias', 'xqr')}.qnpn13g2[ic]"
 
@@ -203,7 +207,7 @@ def settle_control(env, voltages=None, saves=()):
     units = core_units(env)
     return f"""save i(vsup) {" ".join(units)} {replica(env)} {' '.join(voltages.values())} {' '.join(saves)}
 tran 10n {SETTLE_END} 0
-let {CORE} = {" + ".join(units)}
+{core_sum(env)}
 meas tran idd_early avg i(vsup) from={window[0]} to={window[1]}
 meas tran idd_tran avg i(vsup) from={window[1]} to={window[2]}
 meas tran core_tran avg {CORE} from={window[1]} to={window[2]}
