@@ -46,7 +46,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 	touch $@
 
 # GENERATED FILES AND SWEEPS
@@ -56,10 +56,13 @@ trim-constants: setup netlist layout-extract
 stimulus: setup
 	$(PYTHON) -m lna.stimulus benches/uwb_pulse.inc
 
+# A run's printout is kept beside its folder, for the datasheet; a failed run keeps none.
+record = mkdir -p $(dir $(2)) && $(1) > $(2).part && mv $(2).part $(2) && cat $(2)
+
 code-sweep: setup netlist layout-extract
-	$(PYTHON) -m lna.code_sweep --corner tt
-	$(PYTHON) -m lna.code_sweep --corner slow_hot
-	$(PYTHON) -m lna.code_sweep --corner slow_highres_hot
+	$(call record,$(PYTHON) -m lna.code_sweep --corner tt,build/code_sweep/tt.md)
+	$(call record,$(PYTHON) -m lna.code_sweep --corner slow_hot,build/code_sweep/slow_hot.md)
+	$(call record,$(PYTHON) -m lna.code_sweep --corner slow_highres_hot,build/code_sweep/slow_highres_hot.md)
 
 operating-point: setup netlist layout-extract
 	$(PYTHON) -m lna.operating_point --corner tt
@@ -70,11 +73,11 @@ operating-point: setup netlist layout-extract
 .PHONY: code-step supply-step
 
 code-step: setup netlist layout-extract
-	$(PYTHON) -m lna.code_step --corner tt
-	$(PYTHON) -m lna.code_step --corner slow_cold
+	$(call record,$(PYTHON) -m lna.code_step --corner tt,build/code_step/tt.txt)
+	$(call record,$(PYTHON) -m lna.code_step --corner slow_cold,build/code_step/slow_cold.txt)
 
 supply-step: setup netlist layout-extract
-	$(PYTHON) -m lna.supply_step --corner tt
+	$(call record,$(PYTHON) -m lna.supply_step --corner tt,build/supply_step/tt.txt)
 
 # RUNS FOR THE DOCUMENTS
 # The schematic with its estimated loads at the five corners, and the crossings on the drawn core.
@@ -141,3 +144,62 @@ $(LAYOUT_DIR)/lna_core.strapped.spice: $(LAYOUT_DIR)/lna_core.gds $(LAYOUT_DIR)/
 
 doc/lna_core_layout.png: $(LAYOUT_DIR)/lna_core.gds layout/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd size=900 -r layout/picture.py
+
+# TRIM LOGIC
+# The Icarus benches into build/logic, and the stock OpenROAD flow on lna_trim into build/flow
+.PHONY: logic flow
+
+logic: setup
+	$(PYTHON) -m lna.logic_bench
+
+flow: setup
+	$(PYTHON) -m lna.flow_bench
+
+# VERILOG-A MODEL
+# The model bench compiles its own copy at each corner; this one is for runs outside sign-off.
+MODEL_DIR := build/model
+
+.PHONY: model iip3-transistor
+
+model: $(MODEL_DIR)/lna.osdi
+
+$(MODEL_DIR)/lna.osdi: model/lna.va
+	mkdir -p $(MODEL_DIR)
+	rm -f $@
+	openvaf $< -o $@
+	test -s $@
+
+# Two tones on the extracted core at tt against the model made there, into build/model/iip3_tt.md
+iip3-transistor: setup netlist layout-extract
+	$(PYTHON) -m lna.model_bench --record tt
+
+# IP TOP
+# lna_trim on the kit's typical cells for the transistor-level runs of kobuwb_lna
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+GATES := $(NETLIST_DIR)/lna_trim_gates.spice
+
+.PHONY: gates le-load
+
+gates: $(GATES)
+
+$(GATES): rtl/lna_trim.sv synth/lna_trim_gates.tcl lna/gates.py | $(VENV)/.done
+	mkdir -p $(NETLIST_DIR)
+	LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib JSON=$(NETLIST_DIR)/lna_trim_gates.json \
+		yosys -q -l $(NETLIST_DIR)/lna_trim_gates.log -c synth/lna_trim_gates.tcl
+	$(PYTHON) -m lna.gates $(NETLIST_DIR)/lna_trim_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+check sim test crossings schematic-run: gates
+
+# A code loaded through LE under a 4.5 GHz tone; about 40 minutes, so not a CI run
+le-load: setup gates layout-extract
+	$(call record,$(PYTHON) -m lna.le_load --corner tt,build/le_load/tt.txt)
+
+# DATASHEET
+# The tables and plots of doc/datasheet.rst and the README's results come from the runs below,
+# which must exist first: the whole sign-off (make check), then make datasheet-runs.
+.PHONY: datasheet datasheet-runs
+
+datasheet-runs: schematic-run code-sweep crossings code-step supply-step iip3-transistor le-load
+
+datasheet: setup
+	$(PYTHON) -m lna.datasheet

@@ -147,10 +147,13 @@ Cases from the second reading
      - Trim pins swapped where kobuwb_lna joins lna_trim to lna_rf pass every row, because
        only the reset code reaches the DAC through the register.
      - serious
-     - Not built yet. The kobuwb_lna bench will load codes 1, 2, 4, 8 and 16 through SCK,
-       SDI and LE and fail unless each replica current matches lna_rf at the same code on its
-       TRIM pins.
-     - Pending with kobuwb_lna.
+     - kobuwb_lna joins the gate-level lna_trim (``make gates``, the kit's cells) to lna_rf.
+       Its load bench powers up with RST_N held low, loads codes 1, 2, 4, 8 and 16 through
+       SCK, SDI and LE from 100 ohm drivers with 2 ns edges, and compares each settled replica
+       current with lna_rf at the same code on its TRIM pins. One unit is 2.3% of the replica
+       current, and the row allows 0.5%. With TRIM0 and TRIM1 swapped in a copy the bench read
+       2.30% at tt.
+     - ``trim_load_match`` in ``signoff/lna_project.toml`` at six corners.
    * - C2
      - A start-up row that only times settling passes a reference that never starts, since
        leakage is already at its final value.
@@ -172,10 +175,13 @@ Cases from the second reading
    * - C4
      - "Latched on LE" allows register designs that need different host sequences.
      - minor
-     - Not built yet. The register will sample SDI on the rising edge of SCK and load the
-       holding register on the rising edge of LE with SCK idle low, with minimum SCK to LE
-       spacings in its description and both clocks constrained in the flow.
-     - Pending with lna_trim.
+     - The register samples SDI on the rising edge of SCK, MSB first, and loads the holding
+       register on the rising edge of LE with SCK idle low. The least SCK to LE and LE to SCK
+       spacings are in the serial timing table of the README and the datasheet. The flow's
+       SDC makes LE a clock whose rising edge follows SCK's by the least SCK to LE spacing, so
+       the path from the shift register to the holding register is timed for setup and hold.
+     - Icarus bench (every code, both host habits, a reset mid-shift, seeded random codes);
+       ``flow_setup`` and ``flow_hold``; ``fault_logic``.
 
 Findings on the first whole circuit
 -----------------------------------
@@ -245,15 +251,18 @@ Findings on the first whole circuit
    * - E9
      - README results typed by hand drift from the runs.
      - minor
-     - Not built yet: the README names the run of each figure, and the table is typed from
-       it. A target that writes it comes with the datasheet.
-     - Pending with the datasheet.
+     - ``make datasheet`` writes the README's results, project rows, serial timing and bench
+       times, and every table of the datasheet, from the runs that each names. A missing run
+       or an unread figure stops it.
+     - ``make datasheet``; ``tests/test_datasheet.py``.
    * - E10
      - The schematics are grids of labels, with junction values typed by hand.
      - minor
-     - Not done. The leaves are still labelled rather than wired, and as, ad, ps and pd are
-       typed; LVS now compares the drawn devices with them.
-     - ``signoff run signoff/lna_core.toml`` (lvs).
+     - The signal path of lna_gain and the replica loop of lna_bias are wired. The two MOS
+       symbols compute as, ad, ps and pd from w and ng (0.34 um end and 0.38 um inner
+       diffusions), and no instance types them. lna_dac and lna_iref are still label grids.
+       The netlists kept every device and node.
+     - ``make netlist``; ``tests/test_schematics.py``; lvs of ``signoff/lna_core.toml``.
 
 Findings on the revised plan
 ----------------------------
@@ -286,8 +295,18 @@ Findings on the revised plan
    * - F3
      - A model fitted at the compared points measures only its fit.
      - serious
-     - Not built yet: the model is later work.
-     - Pending with lna_model.
+     - The model bench fits at each corner from points it does not compare. The core current
+       is a quadratic law in the code over the other codes, and the compared codes take their
+       current from it. Gain and band shape are one joint fit in core current over the other
+       codes at 2.5 to 9 GHz, with 4.0 to 5.0 GHz left out. The cubic term comes from a tone
+       at two levels and the input noise from ``.noise``. S21 at 4.5 GHz at codes 0, 16, 31
+       and the trimmed code is compared only. The worst error is 0.10 dB (fast_hot). The
+       planted slip (one end of the inductor's substrate capacitance typed ten times too
+       large) puts a dip near 4.5 GHz that the fitted shape cannot follow, and misses by 0.58
+       dB at tt and 0.69 to 0.72 dB at the fast corners. A trim pin swapped at lna_rf moves
+       S21 only 0.03 to 0.04 dB a code, so it reached 0.40 dB and is caught by the trim-load
+       bench instead (C1).
+     - ``model_agreement`` at five corners; ``fault_circuit_model``.
    * - F4
      - Stability could pass on loss that no drawn device carries.
      - serious
@@ -298,5 +317,11 @@ Findings on the revised plan
    * - F5
      - Pulse and startup never run with the logic.
      - serious
-     - Not built yet: kobuwb_lna is later work.
-     - Pending with kobuwb_lna.
+     - The pulse and startup decks run on kobuwb_lna with the gate-level register. RST_N is
+       held low through 100 ohm over the supply ramp and released 1 us after it (for the 1 ms
+       ramp too), and SCK, SDI and LE idle low from 100 ohm drivers, so the part powers up at
+       code 16 only if the register resets it there. The pulse gain is unchanged (12.01 dB at
+       slow_hot) and so is start-up. The start-up kick went to a net name that the flat
+       extraction does not have, which this move brought to light; it now reaches the net in
+       both views.
+     - ``pulse_gain``, ``pulse_gain_typical`` and ``startup`` at five corners.

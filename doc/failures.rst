@@ -141,3 +141,63 @@ The fixed seeds give each device its draw in netlist order, so the extracted cor
 draws than the schematic (``signoff run signoff/lna_project.toml``). Sample 1 at ss MOS with high rppd read 0.77 of the typical supply
 current and trimmed to code 31. The reference resistor was shortened from 55.4 to 53.4 um to
 give both ends of the range their two codes on the extracted core.
+
+Trim register floorplan too small for the grid
+----------------------------------------------
+At 30% core utilisation the stock flow gave lna_trim a core 40 um wide, and the platform's power
+grid stopped with PDN-0185, since its TopMetal1 straps need about 54 um. The flow now sets the
+die (100 by 100 um) and core (65 by 65 um) itself. In ``make flow`` the 28 cells take 628 um^2
+of the 3890 um^2 core.
+
+Reset tied low in RTL simulation
+--------------------------------
+A register with an asynchronous reset is written as a process that waits for the reset's falling
+edge. With RST_N tied to 0 from time 0 by a constant, Icarus never sees that edge, and TRIM stays
+unknown in RTL simulation while the gates would reset. The reset testbench drives RST_N from a
+nonblocking assignment at time 0, so the registers see the x-to-0 edge of a reset pin at power-up.
+Icarus 13 also reads ``$isunknown`` wrongly on one bit of an unpacked array element, so the reset
+testbench compares each bit with 0 and 1.
+
+Straight host edges stopped the load transient
+----------------------------------------------
+The first trim-load bench drove SCK, SDI and LE with straight 2 ns ramps. At tt the transient
+stopped at the first SCK edge of the second load (26.03 us) with "timestep too small" at the
+replica, after the HBT self-heating model had printed "temperature limiting function received
+NaN". It stopped likewise with 5 ns ramps, with a 2 ns maximum step, with KLU and with trap, and
+each change only moved the edge where it happened. The host lines now have raised-cosine edges of
+the same 2 ns in eight segments, and the bench runs through at all six corners of the project's
+configuration (``signoff sim signoff/lna_project.toml load``, extracted core, gate-level lna_trim).
+
+Start-up kick on a renamed net
+------------------------------
+The start-up bench's kick went to ``xdut.xcore.xiref.gp``, the schematic's name of the
+reference's PMOS gate line. The extraction is flat and calls that net ``xiref_gp``, so on the
+drawn core ngspice made a new lone node for the kick and the forced run was not forced. The core
+still started on its own, so the figures held. The kick now goes to both spellings. On the
+extracted core at tt it pulls the gate line to -0.25 V during the ramp and the core current to
+16.6 mA before it settles at 9.75 mA.
+
+Model band shape fitted code by code
+------------------------------------
+Between 2.5 and 9 GHz the gain has a broad hump, so a fit of one code alone can trade its
+high-pass pole against the resonance and still match. Fitted code by code, the poles jumped from
+one such set to another, and laws in core current through those values put the model 2.8 dB
+above the transistors at every compared code (``signoff sim signoff/lna.toml model --corner tt``,
+extracted core). The model bench now fits one law in core current for each parameter to every
+fitting code at once, and the miss is 0.08 dB there.
+
+Tone runs after the settled bias
+--------------------------------
+A second transient in the same ngspice run starts from the supply's PWL value at time zero, which is
+0 V, and a tone present during the 20 us settling run is followed cycle by cycle. The model bench
+sets the supply PWL to its settled value and raises the tones only after settling, and checks
+that each tone run starts at the settled core current.
+
+Straight RST_N edge stopped the pulse and startup runs at slow_cold
+-------------------------------------------------------------------
+With the pulse and startup decks on kobuwb_lna, RST_N was released with a straight 10 ns ramp.
+In the whole ``signoff run signoff/lna.toml`` both decks stopped at slow_cold at 11.003 us, in
+that edge, with "timestep too small" at the replica QR after the HBT self-heating model had
+printed its NaN message. The other four corners ran. The edge is now a raised cosine of the same
+10 ns in eight segments, as the trim-load bench's host lines are, and both decks run at slow_cold
+(``signoff sim signoff/lna.toml pulse startup --corner slow_cold``).

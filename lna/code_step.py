@@ -63,18 +63,7 @@ Cdet rfout 0 150f
 
 
 def static_core(env):
-    deck = "\n".join([
-        f"* settled core current at code {TO_CODE}",
-        testbench.preamble(env),
-        testbench.fixture(TO_CODE, ports=False),
-        "Rsource rfin 0 50",
-        "Rload rfout 0 50",
-        ".control",
-        testbench.settle_control(env),
-        ".endc",
-        ".end",
-    ])
-    return testbench.idle(testbench.run(deck, env["dir"], f"code_{TO_CODE}"))["core"]
+    return testbench.terminated_currents(env, TO_CODE, f"code_{TO_CODE}")["core"]
 
 
 def mean(t, y, start, stop):

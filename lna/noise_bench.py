@@ -51,11 +51,13 @@ def main():
             raise BenchError(f"no noise contribution of {name} in noise.raw")
     nf = measure.noise_figure_db(total, devices["rsrc"], devices["rload"], T0)
 
-    # Per-device table at 3.1 GHz, shares of the amplifier's own noise
-    index = int(np.argmin(np.abs(freq - BAND[0])))
-    own = {name: psd[index] for name, psd in devices.items() if name not in ("rsrc", "rload")}
-    rows = measure.noise_table(own, sum(own.values()))
-    table = ["device,share_of_added_noise"] + [f"{name},{share:.5f}" for name, share in rows]
+    # Per-device tables at the band edges, shares of the amplifier's own noise
+    table = ["frequency_hz,device,share_of_added_noise"]
+    for edge in BAND:
+        index = int(np.argmin(np.abs(freq - edge)))
+        own = {name: psd[index] for name, psd in devices.items() if name not in ("rsrc", "rload")}
+        rows = measure.noise_table(own, sum(own.values()))
+        table += [f"{freq[index]:.6g},{name},{share:.5f}" for name, share in rows]
     (env["dir"] / "noise_table.csv").write_text("\n".join(table) + "\n")
 
     print(f"idd_ma = {currents['idd'] * 1e3:.4f}")

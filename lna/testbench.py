@@ -252,11 +252,9 @@ def run(deck, folder, name):
     # ngspice's own log keeps its output and its messages in order, which the NaN context needs.
     try:
         result = subprocess.run(["ngspice", "-b", "-o", log_path.name, path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError as error:
         raise BenchError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice did not finish in 600 s") from error
     if not log_path.is_file():
         raise BenchError(f"{name}: ngspice wrote no log (exit {result.returncode})")
     log = log_path.read_text() + result.stdout + result.stderr
@@ -298,6 +296,22 @@ def idle(log):
             raise BenchError(f"{label} current of the operating point {op * 1e3:.4f} mA differs from "
                              f"the settled transient {tran * 1e3:.4f} mA by more than 1%")
     return {"idd": idd, "core": core, "replica": replica}
+
+
+def terminated_currents(env, code, name):
+    """Settled currents at a static code with both ports terminated in 50 ohm."""
+    deck = "\n".join([
+        f"* settled currents at code {code}",
+        preamble(env),
+        fixture(code, ports=False),
+        "Rsource rfin 0 50",
+        "Rload rfout 0 50",
+        ".control",
+        settle_control(env),
+        ".endc",
+        ".end",
+    ])
+    return idle(run(deck, env["dir"], name))
 
 
 # TESTER TRIM

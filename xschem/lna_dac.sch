@@ -20,10 +20,6 @@ l=1u
 w=720u
 ng=36
 m=1
-as=142.8p
-ad=136.8p
-ps=774.3u
-pd=733.7u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 20 -150 2 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -74,10 +70,6 @@ l=1u
 w=15120u
 ng=756
 m=1
-as=2879p
-ad=2873p
-ps=15448u
-pd=15407u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 2 0 {name=l13 sig_type=std_logic lab=VDD}
@@ -93,10 +85,6 @@ l=1u
 w=360u
 ng=18
 m=1
-as=74.4p
-ad=68.4p
-ps=407.4u
-pd=366.8u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 -150 2 0 {name=l17 sig_type=std_logic lab=VDD}
@@ -111,10 +99,6 @@ l=1u
 w=720u
 ng=36
 m=1
-as=142.8p
-ad=136.8p
-ps=774.3u
-pd=733.7u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1620 -150 2 0 {name=l21 sig_type=std_logic lab=VDD}
@@ -127,10 +111,6 @@ l=1u
 w=1440u
 ng=72
 m=1
-as=279.6p
-ad=273.6p
-ps=1508u
-pd=1467u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1920 -150 2 0 {name=l25 sig_type=std_logic lab=VDD}
@@ -143,10 +123,6 @@ l=1u
 w=2880u
 ng=144
 m=1
-as=553.2p
-ad=547.2p
-ps=2975u
-pd=2935u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2220 -150 2 0 {name=l29 sig_type=std_logic lab=VDD}
@@ -159,10 +135,6 @@ l=1u
 w=5760u
 ng=288
 m=1
-as=1100p
-ad=1094p
-ps=5910u
-pd=5869u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2520 -150 2 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -176,10 +148,6 @@ l=0.13u
 w=1u
 ng=1
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 20 250 2 0 {name=l37 sig_type=std_logic lab=IIN}
@@ -191,10 +159,6 @@ l=0.13u
 w=2u
 ng=1
 m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 320 250 2 0 {name=l41 sig_type=std_logic lab=IIN}
@@ -206,10 +170,6 @@ l=0.13u
 w=4u
 ng=1
 m=1
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 620 250 2 0 {name=l45 sig_type=std_logic lab=IIN}
@@ -221,10 +181,6 @@ l=0.13u
 w=8u
 ng=2
 m=1
-as=2.72p
-ad=1.52p
-ps=17.36u
-pd=8.76u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 920 250 2 0 {name=l49 sig_type=std_logic lab=IIN}
@@ -236,10 +192,6 @@ l=0.13u
 w=16u
 ng=4
 m=1
-as=4.24p
-ad=3.04p
-ps=26.12u
-pd=17.52u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1220 250 2 0 {name=l53 sig_type=std_logic lab=IIN}
@@ -253,10 +205,6 @@ l=0.13u
 w=0.5u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 20 490 2 0 {name=l57 sig_type=std_logic lab=VDD}
@@ -268,10 +216,6 @@ l=0.13u
 w=1u
 ng=1
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 320 490 2 0 {name=l61 sig_type=std_logic lab=VDD}
@@ -283,10 +227,6 @@ l=0.13u
 w=2u
 ng=1
 m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 620 490 2 0 {name=l65 sig_type=std_logic lab=VDD}
@@ -298,10 +238,6 @@ l=0.13u
 w=4u
 ng=1
 m=1
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 920 490 2 0 {name=l69 sig_type=std_logic lab=VDD}
@@ -313,10 +249,6 @@ l=0.13u
 w=8u
 ng=2
 m=1
-as=2.72p
-ad=1.52p
-ps=17.36u
-pd=8.76u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1220 490 2 0 {name=l73 sig_type=std_logic lab=VDD}
@@ -331,10 +263,6 @@ l=0.13u
 w=0.5u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1520 250 2 0 {name=l77 sig_type=std_logic lab=VDD}
@@ -346,10 +274,6 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1520 490 2 0 {name=l81 sig_type=std_logic lab=TB0}
@@ -361,10 +285,6 @@ l=0.13u
 w=0.5u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1820 250 2 0 {name=l85 sig_type=std_logic lab=VDD}
@@ -376,10 +296,6 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1820 490 2 0 {name=l89 sig_type=std_logic lab=TB1}
@@ -391,10 +307,6 @@ l=0.13u
 w=0.5u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2120 250 2 0 {name=l93 sig_type=std_logic lab=VDD}
@@ -406,10 +318,6 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2120 490 2 0 {name=l97 sig_type=std_logic lab=TB2}
@@ -421,10 +329,6 @@ l=0.13u
 w=0.5u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2420 250 2 0 {name=l101 sig_type=std_logic lab=VDD}
@@ -436,10 +340,6 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2420 490 2 0 {name=l105 sig_type=std_logic lab=TB3}
@@ -451,10 +351,6 @@ l=0.13u
 w=0.5u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2720 250 2 0 {name=l109 sig_type=std_logic lab=VDD}
@@ -466,10 +362,6 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2720 490 2 0 {name=l113 sig_type=std_logic lab=TB4}

@@ -14,10 +14,6 @@ l=2u
 w=160u
 ng=16
 m=1
-as=33.4p
-ad=30.4p
-ps=186.7u
-pd=166.1u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 20 -150 2 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -31,10 +27,6 @@ l=2u
 w=1280u
 ng=128
 m=1
-as=246.2p
-ad=243.2p
-ps=1349u
-pd=1329u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 320 -150 2 0 {name=l5 sig_type=std_logic lab=NR}
@@ -63,10 +55,6 @@ l=1u
 w=10u
 ng=1
 m=1
-as=3.4p
-ad=3.4p
-ps=20.68u
-pd=20.68u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 2 0 {name=l11 sig_type=std_logic lab=NC}
@@ -80,10 +68,6 @@ l=4u
 w=10u
 ng=1
 m=1
-as=3.4p
-ad=3.4p
-ps=20.68u
-pd=20.68u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 -150 2 0 {name=l15 sig_type=std_logic lab=NB}
@@ -97,10 +81,6 @@ l=1u
 w=10u
 ng=1
 m=1
-as=3.4p
-ad=3.4p
-ps=20.68u
-pd=20.68u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1620 -150 2 0 {name=l19 sig_type=std_logic lab=GP}
@@ -115,10 +95,6 @@ l=4u
 w=10u
 ng=1
 m=1
-as=3.4p
-ad=3.4p
-ps=20.68u
-pd=20.68u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1920 -150 2 0 {name=l23 sig_type=std_logic lab=NA}
@@ -132,10 +108,6 @@ l=1u
 w=80u
 ng=8
 m=1
-as=18.2p
-ad=15.2p
-ps=103.6u
-pd=83.04u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2320 -150 2 0 {name=l27 sig_type=std_logic lab=IOUT}
@@ -150,10 +122,6 @@ l=4u
 w=80u
 ng=8
 m=1
-as=18.2p
-ad=15.2p
-ps=103.6u
-pd=83.04u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2620 -150 2 0 {name=l31 sig_type=std_logic lab=NO}
@@ -168,10 +136,6 @@ l=40u
 w=0.15u
 ng=1
 m=1
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 3020 -150 2 0 {name=l35 sig_type=std_logic lab=VDD}
@@ -185,10 +149,6 @@ l=4u
 w=2.5u
 ng=1
 m=1
-as=0.85p
-ad=0.85p
-ps=5.68u
-pd=5.68u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 3320 -150 2 0 {name=l39 sig_type=std_logic lab=SU}
@@ -203,10 +163,6 @@ l=0.5u
 w=1u
 ng=1
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 3620 -150 2 0 {name=l43 sig_type=std_logic lab=GP}

@@ -1,0 +1,713 @@
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from lna import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+PROJECT = ROOT / "signoff" / "lna_project.toml"
+PENDING = ROOT / "signoff" / "pending"
+TEMPLATE = ROOT / "doc" / "datasheet.rst.in"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+README = ROOT / "README.md"
+
+# RUNS
+# Every table names the run that made it; each path here is one of those runs' output.
+WHOLE = ROOT / "build" / "signoff" / "lna"
+WHOLE_PROJECT = ROOT / "build" / "signoff" / "lna_project"
+SCHEMATIC = ROOT / "build" / "schematic_run"
+CROSSINGS = ROOT / "build" / "crossings"
+RECORDS = {
+    "code_sweep": ROOT / "build" / "code_sweep" / "tt.md",
+    "code_step_tt": ROOT / "build" / "code_step" / "tt.txt",
+    "code_step_slow_cold": ROOT / "build" / "code_step" / "slow_cold.txt",
+    "supply_step": ROOT / "build" / "supply_step" / "tt.txt",
+    "le_load": ROOT / "build" / "le_load" / "tt.txt",
+    "iip3": ROOT / "build" / "model" / "iip3_tt.md",
+}
+
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
+BAND = (3.1e9, 6.0e9)
+T0 = 290.0
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+RESULTS_BEGIN = "<!-- results: written by make datasheet -->"
+RESULTS_END = "<!-- end of results -->"
+TIMING_BEGIN = "<!-- serial timing: written by make datasheet -->"
+TIMING_END = "<!-- end of serial timing -->"
+PROJECT_BEGIN = "<!-- project results: written by make datasheet -->"
+PROJECT_END = "<!-- end of project results -->"
+TIMES_BEGIN = "<!-- bench times: written by make datasheet -->"
+TIMES_END = "<!-- end of bench times -->"
+
+# Run-time budget of each bench at one corner on one thread, seconds
+BUDGETS = {"rf": 40, "noise": 20, "pulse": 120, "startup": 60, "model": 300, "logic": 60, "flow": 600}
+SDC = ROOT / "flow" / "lna_trim.sdc"
+LOGIC_BENCH = ROOT / "benches" / "lna_trim_tb.sv"
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# READING RUNS
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path} cannot be read ({error.strerror}): run the target that makes it") from None
+
+
+def figures(path):
+    """name = number lines of a log; a line with '=' that is not such a pair fails."""
+    found = {}
+    for line in read_text(path).splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            continue  # words such as 'corner = tt'
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {name} = {text} is not finite")
+        found[name] = value
+    if not found:
+        raise DatasheetError(f"{path} holds no figures")
+    return found
+
+
+def read_words(path, name):
+    """A 'name = words' line, such as 'codes = 11 to 16'."""
+    for line in read_text(path).splitlines():
+        key, separator, value = line.partition("=")
+        if separator and key.strip() == name and value.strip():
+            return value.strip()
+    raise DatasheetError(f"{path} has no line {name}")
+
+
+def figure(path, name):
+    found = figures(path)
+    if name not in found:
+        raise DatasheetError(f"{path} has no figure {name}")
+    return found[name]
+
+
+def spec_values(run):
+    """Row -> list of (where, value) from a signoff run's spec/values.csv."""
+    path = Path(run) / "spec" / "values.csv"
+    rows = {}
+    for record in csv.DictReader(read_text(path).splitlines()):
+        try:
+            value = float(record["value"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}: unreadable record {record}") from None
+        rows.setdefault(record["row"], []).append((record["where"], value))
+    if not rows:
+        raise DatasheetError(f"{path} holds no values")
+    return rows
+
+
+def limits():
+    table = tomllib.loads(read_text(LIMITS))
+    return {row["name"]: row for row in table["spec"]}
+
+
+def project_limits():
+    table = tomllib.loads(read_text(PROJECT))
+    return {row["name"]: row for row in table["spec"]}
+
+
+def corner_of(where):
+    return where.split(" sample ")[0]
+
+
+# FORMATTING
+
+def number(value, digits=2):
+    if value is None:
+        return ""
+    return f"{value:.{digits}f}"
+
+
+def digits_for(unit):
+    return 3 if unit in ("", "us") else 2
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = ", ".join(parts) if parts else "none"
+    if unit and parts:
+        text += f" {unit}"
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for record in [header] + rows:
+        for index, cell in enumerate(record):
+            lines.append(f"   {'*' if index == 0 else ' '} - {cell}")
+    return "\n".join(lines)
+
+
+def markdown_table(header, rows, align=None):
+    align = align or ["---"] * len(header)
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join(align) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in record) + " |" for record in rows]
+    return "\n".join(lines)
+
+
+# ELECTRICAL CHARACTERISTICS
+
+def spread(entries, pick):
+    """Least, typical and greatest of a row, and where its worst lies."""
+    if not entries:
+        return None
+    values = [value for _, value in entries]
+    typical = [value for where, value in entries if corner_of(where) == "tt"]
+    worst = min(entries, key=lambda entry: entry[1]) if pick == "min" else max(entries, key=lambda entry: entry[1])
+    return {
+        "least": min(values),
+        "typical": float(np.median(typical)) if typical else None,
+        "greatest": max(values),
+        "worst_where": worst[0],
+        "count": len(values),
+    }
+
+
+def worst_pick(row):
+    if "min" in row and "max" not in row:
+        return "min"
+    return "max"
+
+
+def electrical_rows(run_values, row_limits, names):
+    rows = []
+    for name in names:
+        row = row_limits[name]
+        unit = row.get("unit", "")
+        entries = run_values.get(name, [])
+        found = spread(entries, worst_pick(row))
+        digits = digits_for(unit)
+        if found is None:
+            rows.append((name, row, None))
+            continue
+        rows.append((name, row, {key: (number(value, digits) if isinstance(value, float) else value)
+                                  for key, value in found.items()}))
+    return rows
+
+
+def electrical_table(extracted, schematic):
+    row_limits = limits()
+    names = [name for name in row_limits if name in extracted or name in schematic]
+    header = ["Row", "Limit", "Extracted: least", "typical (tt)", "greatest", "worst at",
+              "Schematic: least", "typical (tt)", "greatest"]
+    rows = []
+    for (name, row, found), (_, _, plain) in zip(electrical_rows(extracted, row_limits, names),
+                                                 electrical_rows(schematic, row_limits, names)):
+        cells = [f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row)]
+        cells += ([found["least"], found["typical"] or "", found["greatest"], found["worst_where"]]
+                  if found else ["not run", "", "", ""])
+        cells += [plain["least"], plain["typical"] or "", plain["greatest"]] if plain else ["not run", "", ""]
+        rows.append(cells)
+    return list_table(header, rows, widths=[34, 12, 8, 8, 8, 12, 8, 8, 8])
+
+
+def project_table(values):
+    row_limits = project_limits()
+    header = ["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Worst at"]
+    rows = []
+    for name, row, found in electrical_rows(values, row_limits, [name for name in row_limits if name in values]):
+        rows.append([f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row),
+                     found["least"], found["typical"] or "", found["greatest"], found["worst_where"]])
+    return list_table(header, rows, widths=[40, 12, 8, 8, 8, 14])
+
+
+# CURVES
+
+def trimmed_code(folder):
+    return int(figure(Path(folder) / "command.log", "trim_code"))
+
+
+def sparam_curves(run):
+    curves = {}
+    for name in CORNERS:
+        folder = Path(run) / "spec" / "rf" / name
+        code = trimmed_code(folder)
+        data = measure.read_wrdata(folder / f"sparam_{code}.dat", ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
+        curves[name] = {"code": code, "frequency": np.real(data["frequency"]),
+                        "s21": measure.db20(data["S_2_1"]), "s11": measure.db20(data["S_1_1"])}
+    return curves
+
+
+def noise_curves(run):
+    curves = {}
+    for name in CORNERS:
+        folder = Path(run) / "spec" / "noise" / name
+        frequency, devices, total = measure.read_noise_contributions(folder / "noise_wide.raw")
+        for device in ("rsrc", "rload"):
+            if device not in devices:
+                raise DatasheetError(f"{folder / 'noise_wide.raw'} has no contribution of {device}")
+        curves[name] = {"frequency": frequency,
+                        "nf": measure.noise_figure_db(total, devices["rsrc"], devices["rload"], T0)}
+    return curves
+
+
+def plot_curves(run, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    sparams = sparam_curves(run)
+    noise = noise_curves(run)
+    figure_, axes = pyplot.subplots(3, 1, figsize=(6.4, 7.6), sharex=True)
+    for name in CORNERS:
+        label = f"{name}, code {sparams[name]['code']}"
+        axes[0].plot(sparams[name]["frequency"] / 1e9, sparams[name]["s21"], label=label)
+        axes[1].plot(sparams[name]["frequency"] / 1e9, sparams[name]["s11"], label=label)
+        axes[2].plot(noise[name]["frequency"] / 1e9, noise[name]["nf"], label=label)
+    for axis, title in zip(axes, ("S21 (dB)", "S11 (dB)", "NF (dB)")):
+        axis.set_ylabel(title)
+        axis.axvspan(*(edge / 1e9 for edge in BAND), color="0.9")
+        axis.grid(True, color="0.8")
+    axes[0].set_ylim(0, 16)
+    axes[1].set_ylim(-30, 0)
+    axes[2].set_ylim(0, 10)
+    axes[2].set_xlim(0, 20)
+    axes[2].set_xlabel("Frequency (GHz)")
+    axes[0].legend(fontsize=7, ncol=2)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=90)
+    pyplot.close(figure_)
+
+
+def code_sweep_rows(path):
+    """The table that lna.code_sweep prints, as (code, replica, core, supply) in mA."""
+    rows = []
+    for line in read_text(path).splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 4 or not cells[0].isdigit():
+            continue
+        try:
+            rows.append(tuple([int(cells[0])] + [float(cell) for cell in cells[1:4]]))
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable row {line!r}") from None
+    if [row[0] for row in rows] != list(range(32)):
+        raise DatasheetError(f"{path} does not hold codes 0 to 31 in order")
+    return rows
+
+
+def plot_code_sweep(path_in, path_out):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    rows = code_sweep_rows(path_in)
+    codes = [row[0] for row in rows]
+    figure_, axis = pyplot.subplots(figsize=(6.4, 3.4))
+    axis.plot(codes, [row[2] for row in rows], "o-", markersize=3, label="core (eight Q1)")
+    axis.plot(codes, [row[3] for row in rows], "s-", markersize=3, label="supply")
+    axis.set_xlabel("Trim code")
+    axis.set_ylabel("Current (mA)")
+    axis.set_xlim(0, 31)
+    axis.grid(True, color="0.8")
+    axis.legend(fontsize=8)
+    figure_.tight_layout()
+    figure_.savefig(path_out, dpi=90)
+    pyplot.close(figure_)
+
+
+def code_sweep_table(path):
+    rows = code_sweep_rows(path)
+    shown = [row for row in rows if row[0] % 4 == 0 or row[0] == 31]
+    return list_table(["Code", "Replica (mA)", "Core (mA)", "Supply (mA)"],
+                      [[str(code), f"{replica:.3f}", f"{core:.3f}", f"{supply:.3f}"]
+                       for code, replica, core, supply in shown])
+
+
+# NOISE CONTRIBUTIONS
+
+def device_nets(netlist):
+    nets = {}
+    for line in read_text(netlist).splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Xx":
+            nets[words[0].lower()] = [word for word in words[1:] if "=" not in word]
+    return nets
+
+
+def device_group(name, nets):
+    """The schematic's name for one extracted device's noise source."""
+    parts = name.split(".")
+    if parts == ["rbond"]:
+        return "supply bond wire of the bench"
+    if parts[1:3] == ["xdut", "xl2"]:
+        return "L2 loss"
+    if parts[1:3] == ["xdut", "xlf"]:
+        return "Lf loss"
+    instance = parts[3] if len(parts) > 3 else ""
+    if instance.startswith("xgain_xq1_"):
+        return "Q1, eight units"
+    if instance.startswith("xbias_xqr"):
+        return "QR"
+    if re.match(r"r(strap|drop|return)_", instance):
+        return "emitter straps and returns"
+    if instance.startswith("rfloat"):
+        return "ties of floating extracted nets"
+    terminals = nets.get(instance, [])
+    pair = set(terminals[:2])
+    model = terminals[-1] if terminals else ""
+    known = [({"base", "LF_B"}, "Rf"), ({"x", "base"}, "Rb"), ({"base", "xgain_st"}, "Rst"),
+             ({"LF_A", "LF_B"}, "Rlf"), ({"COLL", "xgain_snub"}, "Rsnub"), ({"VDD", "xiref_nr"}, "R1 of the reference"),
+             ({"VDD", "xdecap_damp"}, "decap damping")]
+    for nodes, label in known:
+        if pair == nodes:
+            return label
+    if model == "rsil" and any(net.startswith("xgain_emit") for net in pair):
+        return "Rs"
+    if model == "rsil":
+        return "Rse"
+    if model == "rppd":
+        return "replica's base chain (8 Rb)"
+    if model == "cap_cmim":
+        return "capacitors"
+    if model.startswith("sg13_lv_pmos") and "x" in terminals[:3]:
+        return "DAC units"
+    if model.startswith("sg13_lv"):
+        return "reference and switches"
+    raise DatasheetError(f"noise source {name} belongs to no known device")
+
+
+def noise_shares(folder):
+    folder = Path(folder)
+    nets = device_nets(folder / "cells.spice")
+    shares = {}
+    for record in csv.DictReader(read_text(folder / "noise_table.csv").splitlines()):
+        try:
+            frequency = float(record["frequency_hz"])
+            share = float(record["share_of_added_noise"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{folder / 'noise_table.csv'}: unreadable record {record}") from None
+        group = device_group(record["device"], nets)
+        shares.setdefault(frequency, {}).setdefault(group, 0.0)
+        shares[frequency][group] += share
+    if len(shares) != 2:
+        raise DatasheetError(f"{folder / 'noise_table.csv'} holds {len(shares)} frequencies, not the two band edges")
+    return shares
+
+
+def noise_table(run, worst):
+    columns = []
+    for name in ("tt", worst):
+        for frequency, groups in sorted(noise_shares(Path(run) / "spec" / "noise" / name).items()):
+            columns.append((f"{name}, {frequency / 1e9:.1f} GHz", groups))
+    order = sorted(columns[0][1], key=lambda group: -columns[0][1][group])
+    main = [group for group in order if max(column[1].get(group, 0) for column in columns) >= 0.005]
+    rows = [[group] + [f"{column[1].get(group, 0) * 100:.1f}%" for column in columns] for group in main]
+    rows.append(["all others"] + [f"{sum(share for group, share in column[1].items() if group not in main) * 100:.1f}%"
+                                  for column in columns])
+    return list_table(["Device"] + [column[0] for column in columns], rows)
+
+
+# TRIM, CROSSINGS, STEPS
+
+def trim_constants_table():
+    constants = trim.load_constants()
+    rows = [["Supply current at the reset code, typical part", f"{constants.idd_reset_ma:.3f} mA"],
+            ["Core current at the reset code, typical part", f"{constants.core_reset_ma:.3f} mA"],
+            ["Target core current", f"{constants.target_core_ma:.2f} mA"],
+            ["Fixed DAC units, measured from codes 0 and 31", f"{constants.fixed_units:.2f}"],
+            ["Reset code", str(constants.reset_code)],
+            ["Typical part's code", str(trim.trim(constants.idd_reset_ma, constants).code)]]
+    return list_table(["Constant", "Value"], rows)
+
+
+def crossings_table(run):
+    config = tomllib.loads(read_text(ROOT / "benches" / "crossings.toml"))
+    header = ["Crossing", "Code", "S21 min (dB)", "S21 4.5 GHz (dB)", "S11 max (dB)", "K min to 100 GHz",
+              "NF max (dB)", "Pulse gain (dB)", "Start-up (us)", "DAC VSD (mV)"]
+    rows = []
+    for each in config["corner"]:
+        name = each["name"]
+        rf = figures(Path(run) / "spec" / "rf" / name / "command.log")
+        noise = figures(Path(run) / "spec" / "noise" / name / "command.log")
+        pulse = figures(Path(run) / "spec" / "pulse" / name / "post.log")
+        startup = figures(Path(run) / "spec" / "startup" / name / "post.log")
+        described = (f"{each['process']}, res {each.get('res', 'typ')}, cap {each.get('cap', 'typ')}, "
+                     f"hbt {each.get('hbt', 'typ')}, {each['temp']:g} C, {each['vdd']:g} V")
+        rows.append([described, f"{rf['trim_code']:.0f}", number(rf["s21_min_db"]), number(rf["s21_4g5_db"]),
+                     number(rf["s11_max_db"]), number(rf["k_min_wide"], 3), number(noise["nf_max_db"]),
+                     number(pulse["gain_db"]), number(startup["t_settle_us"]), f"{rf['dac_vsd_mv']:.0f}"])
+    return list_table(header, rows)
+
+
+def steps_table():
+    tt = figures(RECORDS["code_step_tt"])
+    cold = figures(RECORDS["code_step_slow_cold"])
+    supply = figures(RECORDS["supply_step"])
+    rows = [
+        ["Code step 15 to 16, core dip", f"{tt['core_dip_pct']:.1f}%", f"{cold['core_dip_pct']:.1f}%"],
+        ["Code step 15 to 16, settled within 1%", f"{tt['t_settle_1pct_us']:.2f} us", f"{cold['t_settle_1pct_us']:.2f} us"],
+        ["Supply step 1.08 to 1.32 V, core overshoot", f"{supply['core_up_peak_pct']:.1f}%", ""],
+        ["Supply step up, back within 5%", f"{supply['t_recover_up_us']:.2f} us", ""],
+        ["Supply step 1.32 to 1.08 V, core dip", f"{supply['core_down_dip_pct']:.1f}%", ""],
+        ["Supply step down, back within 5%", f"{supply['t_recover_down_us']:.2f} us", ""],
+        ["Output tone change during the steps", f"{supply['tone_change_min_db']:+.2f} to {supply['tone_change_max_db']:+.2f} dB", ""],
+    ]
+    return list_table(["Run", "tt", "slow_cold"], rows)
+
+
+# MODEL
+
+def model_table(run):
+    header = ["Corner", "Code", "a1", "a3 (1/V2)", "fhp (GHz)", "f0 (GHz)", "Q", "vnoise (nV/rtHz)",
+              "S21 error (dB)", "IIP3 (dBm)", "NF (dB)"]
+    rows = []
+    for name in CORNERS:
+        found = figures(Path(run) / "spec" / "model" / name / "command.log")
+        rows.append([name, f"{found['trim_code']:.0f}", f"{found['card_a1']:.3f}", f"{found['card_a3']:.3f}",
+                     f"{found['card_fhp_ghz']:.3f}", f"{found['card_f0_ghz']:.3f}", f"{found['card_q']:.3f}",
+                     f"{found['card_vnoise_nv']:.3f}", f"{found['s21_error_db']:.3f}", f"{found['iip3_dbm']:.2f}",
+                     f"{found['nf_model_db']:.2f}"])
+    return list_table(header, rows)
+
+
+def iip3_record_table(path):
+    """The comparison that make iip3-transistor writes, one markdown row a corner."""
+    rows = []
+    for line in read_text(path).splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 5 or cells[0] not in CORNERS:
+            continue
+        try:
+            rows.append([cells[0], cells[1]] + [f"{float(cell):.2f}" for cell in cells[2:]])
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable row {line!r}") from None
+    if not rows:
+        raise DatasheetError(f"{path} holds no comparison")
+    return list_table(["Corner", "Code", "IIP3, transistors (dBm)", "IIP3, model (dBm)", "Model less transistors (dB)"],
+                      rows)
+
+
+def le_load_table(path):
+    found = figures(path)
+    rows = [["Output gain before and after the load", f"{found['gain_before_db']:.2f} and {found['gain_after_db']:.2f} dB"],
+            ["Largest dip of the tone", f"{found['dip_db']:.2f} dB"],
+            ["Largest rise of the tone", f"{found['rise_db']:+.2f} dB"],
+            ["Back within 0.1 dB after LE", f"{found['t_within_0.1db_us']:.2f} us"],
+            ["Change while the bits are shifted in", f"{found['shift_feedthrough_db']:.3f} dB"]]
+    return list_table(["Figure", "tt"], rows)
+
+
+# SERIAL TIMING
+# The flow's SDC holds the spacings that it times; the testbench holds the two that no timing
+# path covers, and runs every spacing at its limit.
+
+def sdc_settings(path=SDC):
+    found = {}
+    for line in read_text(path).splitlines():
+        match = re.match(r"^set\s+(\w+)\s+([0-9.]+)\s*(;#.*)?$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def testbench_times(path=LOGIC_BENCH):
+    found = {}
+    for match in re.finditer(r"localparam\s+time\s+(T_\w+)\s*=\s*([0-9.]+)\s*;", read_text(path)):
+        found.setdefault(match.group(1), float(match.group(2)))
+    return found
+
+
+def timing_rows(sdc_path=SDC, bench_path=LOGIC_BENCH):
+    sdc = sdc_settings(sdc_path)
+    bench = testbench_times(bench_path)
+    needed = ("clk_period", "sck_high", "sdi_setup", "sdi_hold", "sck_to_le", "le_high", "reset_recovery",
+              "reset_removal")
+    missing = [name for name in needed if name not in sdc] + [name for name in ("T_RESET", "T_LE_LOW")
+                                                               if name not in bench]
+    if missing:
+        raise DatasheetError(f"serial timing lacks {', '.join(missing)} in {sdc_path} or {bench_path}")
+    return [
+        ("SCK period", sdc["clk_period"], "flow"),
+        ("SCK high", sdc["sck_high"], "flow"),
+        ("SCK low", sdc["clk_period"] - sdc["sck_high"], "flow"),
+        ("SDI setup before SCK rising", sdc["sdi_setup"], "flow"),
+        ("SDI hold after SCK rising", sdc["sdi_hold"], "flow"),
+        ("Last SCK rising to LE rising", sdc["sck_to_le"], "flow"),
+        ("LE rising to next SCK rising", sdc["clk_period"] - sdc["sck_to_le"], "flow"),
+        ("LE high", sdc["le_high"], "flow"),
+        ("LE low", bench["T_LE_LOW"], "testbench"),
+        ("RST_N low", bench["T_RESET"], "testbench"),
+        ("RST_N release to next SCK or LE rising (recovery)", sdc["reset_recovery"], "flow"),
+        ("Last SCK or LE rising to RST_N release (removal)", sdc["reset_removal"], "flow"),
+    ]
+
+
+def timing_table():
+    return list_table(["Parameter", "Least (ns)", "Checked by"],
+                      [[name, f"{value:g}", "flow (slow and fast, 5% derate) and testbench" if where == "flow"
+                        else "testbench only"] for name, value, where in timing_rows()])
+
+
+def timing_markdown():
+    return markdown_table(["Parameter", "Least (ns)", "Checked by"],
+                          [[name, f"{value:g}", "flow and testbench" if where == "flow" else "testbench only"]
+                           for name, value, where in timing_rows()], ["---", "---:", "---"])
+
+
+def pending_rows():
+    rows = []
+    for line in read_text(PENDING).splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        rows.append([f"``{key}``", reason.strip()])
+    return list_table(["Item", "Figure or reason"], rows)
+
+
+# README RESULTS
+
+def readme_results(extracted, schematic):
+    row_limits = limits()
+    header = ["Figure", "Limit", "Extracted, tt", "Extracted, worst", "Schematic, worst", "Bench"]
+    rows = []
+    for name, row in row_limits.items():
+        if name not in extracted:
+            continue
+        pick = worst_pick(row)
+        digits = digits_for(row.get("unit", ""))
+        unit = row.get("unit", "")
+        found = spread(extracted[name], pick)
+        plain = spread(schematic.get(name, []), pick)
+
+        def worst_text(view):
+            if view is None:
+                return "not run"
+            value = view["least"] if pick == "min" else view["greatest"]
+            return f"{number(value, digits)} {unit}, {view['worst_where']}".replace("  ", " ")
+
+        typical = found["typical"]
+        rows.append([row["about"][0].upper() + row["about"][1:], limit_text(row),
+                     f"{number(typical, digits)} {unit}".strip() if typical is not None else "",
+                     worst_text(found), worst_text(plain), row["figure"].split(".")[0]])
+    return markdown_table(header, rows)
+
+
+def project_markdown(values):
+    row_limits = project_limits()
+    rows = []
+    for name, row, found in electrical_rows(values, row_limits, [name for name in row_limits if name in values]):
+        unit = row.get("unit", "")
+        worst = found["least"] if worst_pick(row) == "min" else found["greatest"]
+        rows.append([row["about"][0].upper() + row["about"][1:], limit_text(row),
+                     f"{worst} {unit}".strip(), found["worst_where"]])
+    return markdown_table(["Row", "Limit", "Worst", "At"], rows)
+
+
+def bench_seconds(run, bench):
+    """Span of the file times in one bench's tt folder of a whole run."""
+    folder = Path(run) / "spec" / bench / "tt"
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    if len(times) < 2:
+        raise DatasheetError(f"{folder} holds too few files to time the bench")
+    return max(times) - min(times)
+
+
+def bench_times_markdown(run):
+    rows = []
+    for bench, budget in BUDGETS.items():
+        rows.append([bench, f"{bench_seconds(run, bench):.1f} s", f"{budget} s"])
+    return markdown_table(["Bench", "Time", "Budget"], rows, ["---", "---:", "---:"])
+
+
+def between(text, begin, end, table):
+    if begin not in text or end not in text:
+        raise DatasheetError(f"{README} lacks the marker {begin}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n{table}\n{end}{tail}"
+
+
+def write_readme(results):
+    text = between(read_text(README), RESULTS_BEGIN, RESULTS_END, results)
+    text = between(text, PROJECT_BEGIN, PROJECT_END, project_markdown(spec_values(WHOLE_PROJECT)))
+    text = between(text, TIMING_BEGIN, TIMING_END, timing_markdown())
+    README.write_text(between(text, TIMES_BEGIN, TIMES_END, bench_times_markdown(WHOLE)))
+
+
+# DATASHEET
+
+def blocks():
+    extracted = spec_values(WHOLE)
+    schematic = spec_values(SCHEMATIC)
+    noise_worst = max(extracted["noise_figure"], key=lambda entry: entry[1])[0]
+    return {
+        "ELECTRICAL": electrical_table(extracted, schematic),
+        "PROJECT_ROWS": project_table(spec_values(WHOLE_PROJECT)),
+        "NOISE_TABLE": noise_table(WHOLE, corner_of(noise_worst)),
+        "NOISE_WORST": corner_of(noise_worst),
+        "TRIM_CONSTANTS": trim_constants_table(),
+        "CODE_SWEEP": code_sweep_table(RECORDS["code_sweep"]),
+        "CROSSINGS": crossings_table(CROSSINGS),
+        "STEPS": steps_table(),
+        "TIMING": timing_table(),
+        "MODEL": model_table(WHOLE),
+        "IIP3_RECORD": iip3_record_table(RECORDS["iip3"]),
+        "LE_LOAD": le_load_table(RECORDS["le_load"]),
+        "LE_LOAD_CODES": read_words(RECORDS["le_load"], "codes"),
+        "LE_LOAD_TONE": f"{figure(RECORDS['le_load'], 'tone_dbm'):g}",
+        "PENDING": pending_rows(),
+    }, readme_results(extracted, schematic)
+
+
+def fill(template, values):
+    def replace(match):
+        key = match.group(1)
+        if key not in values:
+            raise DatasheetError(f"{TEMPLATE}: no value for @{key}@")
+        return values[key]
+
+    text = re.sub(r"@([A-Z_]+)@", replace, template)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.datasheet")
+    parser.add_argument("--plots-only", action="store_true")
+    arguments = parser.parse_args(argv)
+
+    plot_curves(WHOLE, ROOT / "doc" / "datasheet_curves.png")
+    plot_code_sweep(RECORDS["code_sweep"], ROOT / "doc" / "datasheet_code_sweep.png")
+    if arguments.plots_only:
+        return
+    values, results = blocks()
+    DATASHEET.write_text(fill(read_text(TEMPLATE), values))
+    write_readme(results)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, ValueError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

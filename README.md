@@ -36,91 +36,58 @@ The extracted figures are from one whole `signoff run signoff/lna.toml` on the p
 `make schematic-run` on the same design, whose core is the xschem leaves with their estimated
 wire and plate loads and without the drawn straps. Both are after the tester trim. The worst
 corner is the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold; rows with samples take
-10 fixed-seed mismatch samples at each.
+10 fixed-seed mismatch samples at each. The tables are written by `make datasheet` from those
+runs, and `doc/datasheet.rst` has the same figures with the curves, the noise contributions and
+the recorded runs.
 
-| Figure | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner | Bench |
-|---|---|---|---|---|---|
-| S21, least over 3.1 to 6 GHz | >= 10 dB | 12.39 dB | 11.23 dB, slow_hot | 11.39 dB, slow_hot | rf |
-| S11, greatest over 3.1 to 6 GHz | <= -6 dB | -11.73 dB | -11.43 dB, fast_hot | -11.90 dB, fast_hot | rf |
-| Rollett K, least, 0.1 to 20 GHz, codes 0, 16, 31, trimmed | > 1 | 1.145 | 1.116, fast_cold | 1.109, fast_cold | rf |
-| Rollett delta, greatest | < 1 | 0.956 | 0.966, fast_cold | 0.966, fast_cold | rf |
-| S21 at 4.5 GHz after trim, 10 samples | 11.5 to 14.5 dB | 12.91 to 13.17 dB | 11.73 to 14.35 dB over all | 11.86 to 14.44 dB over all | rf |
-| S21 at 4.5 GHz at code 16, before trim (stretch) | 11.5 to 14.5 dB | 12.77 to 13.39 dB | 11.79 to 14.43 dB over all | 12.00 to 14.62 dB over all | rf |
-| Core over 8 times replica, error (printed) | none | -13.8 to +8.9% | -16.0 to +13.0% over all | -10.1 to +21.3% over all | rf |
-| Supply current after trim | <= 12.5 mA at tt | 10.11 mA | | 10.14 mA | rf |
-| Noise figure, greatest over 3.1 to 6 GHz | <= 5 dB | 3.80 dB | 4.93 dB, slow_hot | 4.82 dB, slow_hot | noise |
-| Noise figure at 3.1 GHz (stretch) | <= 4 dB | 3.47 dB | 4.55 dB, slow_hot | 4.48 dB, slow_hot | noise |
-| Pulse energy gain from power-up at code 16 | >= 10 dB | 13.09 dB | 12.01 dB, slow_hot | 12.19 dB, slow_hot | pulse |
-| Start-up, slower of 10 us and 1 ms ramps | <= 5 us | 0.00 us | 0.05 us, fast_cold | 0.10 us, fast_cold | startup |
+<!-- results: written by make datasheet -->
+<!-- end of results -->
 
 The mismatch draws follow the netlist's device order, so the extracted and the schematic runs
-meet different samples under the same seeds. The drawn core alone (`signoff run
-signoff/lna_core.toml`: zero DRC errors, LVS match, 244,956 um2) gives S21 of at least 11.50 dB
-from 3.1 to 6 GHz at the reset code at slow_hot and 12.56 dB at tt. `doc/extracted.rst`
-compares the two views.
+meet different samples under the same seeds. The drawn core alone has its own configuration,
+`signoff/lna_core.toml` (zero DRC errors, LVS match, S21 over the band at the reset code at five
+corners), and `doc/extracted.rst` compares the two views.
 
 The project's own configuration, `signoff/lna_project.toml`, holds the rows that the
 specification does not lock: the trim code with two codes left at each end of 0..31, the core
-current at the tester condition after trim, and K and delta from 0.1 to 100 GHz with the
-inductors' substrate capacitance at half, once and twice its estimate. It also runs the rf rows
-at one more corner, slow_highres_hot (ss MOS, worst-case HBT and MIM, high rppd, 85 C, 1.08 V).
-That crossing is there because its reference runs lowest at the tester, so its parts trim to the
-top of the range and leave the DAC units the least headroom at high temperature and low supply.
-In the whole run of that configuration every sample trimmed to codes 4 to 28, the DAC units kept
-at least 134 mV, and the least wide-band K was 1.113 (fast_cold). The core current after trim
-misses its one-step window in 3 of 40 samples (`doc/attempts/core_after_trim.rst`).
+current at the tester condition after trim, K and delta from 0.1 to 100 GHz with the inductors'
+substrate capacitance at half, once and twice its estimate, and the trim load through the
+register. It also runs the rf rows at one more corner, slow_highres_hot (ss MOS, worst-case HBT
+and MIM, high rppd, 85 C, 1.08 V). That crossing is there because its reference runs lowest at
+the tester, so its parts trim to the top of the range and leave the DAC units the least headroom
+at high temperature and low supply. From one whole `signoff run signoff/lna_project.toml`:
+
+<!-- project results: written by make datasheet -->
+<!-- end of project results -->
 
 Rows still open, with their best figures, are in `signoff/pending`.
 
-### Trim code sweep
+## Serial interface
 
-Core current and VBE of Q1 against the code at tt (27 C, 1.2 V), from a settled transient at
-each code on the extracted core (`make code-sweep`, which also runs slow_hot and
-slow_highres_hot). A typical part reads 11.02 mA at the reset code and trims to code 11.
+The code is loaded through a 5-bit shift register and a 5-bit holding register (lna_trim, in
+`rtl/lna_trim.sv`). SDI is sampled on the rising edge of SCK, MSB first. The holding register
+drives TRIM4..TRIM0 and loads on the rising edge of LE, which the host raises with SCK idle low.
+LE may be pulsed after the last SCK edge, or raised and left high until the next load. RST_N low
+resets both registers at once to code 16, with no clock.
 
-| Code | Replica (mA) | Core (mA) | Supply (mA) | VBE of Q1 (mV) | X (mV) |
-|---:|---:|---:|---:|---:|---:|
-| 0 | 0.872 | 7.133 | 8.071 | 869.7 | 891.7 |
-| 4 | 0.954 | 7.793 | 8.814 | 874.3 | 898.8 |
-| 8 | 1.036 | 8.450 | 9.554 | 878.8 | 905.7 |
-| 12 | 1.117 | 9.102 | 10.290 | 883.0 | 912.4 |
-| 16 | 1.199 | 9.751 | 11.022 | 887.1 | 919.1 |
-| 20 | 1.280 | 10.397 | 11.751 | 891.1 | 925.6 |
-| 24 | 1.361 | 11.039 | 12.476 | 895.0 | 932.1 |
-| 28 | 1.442 | 11.678 | 13.197 | 898.7 | 938.5 |
-| 31 | 1.502 | 12.155 | 13.737 | 901.4 | 943.3 |
+The spacings below are the least the host may give. The flow times them at the kit's slow and
+fast corners with a 5% derate (`flow/lna_trim.sdc`), and the Icarus testbench runs every load at
+these limits.
 
-### Noise contributions
-
-Shares of the amplifier's own output noise at 3.1 GHz at tt, from the per-device `.noise`
-output of the noise bench in `make schematic-run` (schematic, where the devices keep their
-names). The source is held at 290 K and the output termination's noise is left out.
-
-| Device | Share |
-|---|---:|
-| Q1, eight units | 65.7% |
-| Rf | 20.3% |
-| Rb | 4.2% |
-| Rst | 3.8% |
-| Rs | 3.7% |
-| Rlf | 0.9% |
-| L2 and Lf loss | 1.1% |
-| all others | 0.3% |
+<!-- serial timing: written by make datasheet -->
+<!-- end of serial timing -->
 
 ### Bench times
 
-One run of each bench at tt on one thread, extracted core, from the file times of the whole run.
+One run of each bench at tt on one thread, from the file times of its folder in the whole run of
+`signoff/lna.toml`.
 
-| Bench | Time | Budget |
-|---|---:|---:|
-| rf (tester trim and check, then four codes of S-parameters, three capacitances wide-band) | about 18 s | 40 s |
-| noise (tester trim, then `.noise` in band and to 20 GHz) | about 7 s | 20 s |
-| pulse (power-up, then the pulse) | 3.5 s | 120 s |
-| startup (forced start, 10 us and 1 ms ramps) | 6.8 s | 60 s |
+<!-- bench times: written by make datasheet -->
+<!-- end of bench times -->
 
 ## Use
 
-Set up and run the main job, the pulse bench at tt through the whole amplifier:
+Set up and run the main job, the pulse bench at tt through the whole IP (kobuwb_lna, with the gate-level trim register):
 
     make sim
 
@@ -129,10 +96,11 @@ is what CI runs):
 
     make check
 
-Both build the leaf netlists from the xschem schematics, draw and extract the core, and make a
-Python environment under `build/` with numpy and pytest. The machine must have ngspice, xschem,
-Magic, KLayout with its Python module in `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT` and
-`signoff`.
+Both build the leaf netlists from the xschem schematics, draw and extract the core, synthesise
+the trim register, and make a Python environment under `build/` with numpy, pytest and
+matplotlib. The machine must have ngspice, xschem, Magic, KLayout with its Python module in
+`$PYTHON_EXE`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`,
+OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`.
 
 `signoff` is the project's sign-off tool and the project needs it. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
@@ -148,23 +116,35 @@ Other targets:
 | `make layout-picture` | rewrites `doc/lna_core_layout.png` |
 | `make trim-constants` | reruns the typical-corner simulation behind `trim/constants.json` |
 | `make stimulus` | rewrites the pulse source `benches/uwb_pulse.inc` |
-| `make code-sweep` | the code sweep above, and at slow_hot and slow_highres_hot |
+| `make code-sweep` | core and supply current at every code at tt, slow_hot and slow_highres_hot |
 | `make operating-point` | operating point at tt (code 16) and slow_cold (code 7) |
 | `make code-step` | a code step from 15 to 16 on lna_rf at tt and slow_cold |
 | `make supply-step` | a supply step from 1.08 to 1.32 V and back at tt, with a 4.5 GHz tone |
 | `make schematic-run` | the benches on the schematic at the five corners, for the tables above |
 | `make crossings` | the benches once at the crossings of the ranges, for `doc/crossings.rst` |
+| `make gates` | synthesises lna_trim onto the kit's standard cells for the transistor-level runs (`build/netlist/lna_trim_gates.spice`) |
+| `make logic` | the Icarus testbench and reset test of lna_trim |
+| `make flow` | the stock OpenROAD flow on lna_trim into `build/flow/` |
+| `make model` | compiles `model/lna.va` with OpenVAF |
+| `make iip3-transistor` | two tones through the transistors at tt against the model made there |
+| `make le-load` | a code loaded through LE on kobuwb_lna under a 4.5 GHz tone (about 50 minutes) |
+| `make datasheet-runs` | every recorded run that the datasheet reads, after `make check` |
+| `make datasheet` | writes `doc/datasheet.rst`, its plots and the README's tables from those runs |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | the leaf schematics: lna_gain, lna_bias, lna_dac, lna_iref, lna_out, lna_decap |
-| `spice/` | lna_ind, lna_core and lna_rf, the SPICE levels above the leaves |
+| `spice/` | lna_ind, lna_core, lna_rf and kobuwb_lna, the SPICE levels above the leaves |
+| `rtl/` | lna_trim, the trim register |
+| `synth/` | the Yosys script that maps lna_trim onto the kit's cells for the SPICE runs |
+| `flow/` | the OpenROAD flow script of lna_trim, its configuration and SDC |
+| `model/` | the Verilog-A model `lna.va` |
 | `layout/` | the Magic script of lna_core, its device, strap and picture helpers |
-| `benches/` | the pulse, startup and core decks, the generated pulse source, and the configurations of the schematic and crossing runs |
+| `benches/` | the pulse, startup and core decks, the generated pulse source, the Icarus testbench and DAC model of lna_trim, and the configurations of the schematic and crossing runs |
 | `lna/` | the trim procedure, the measurements, the command benches and the step runs |
 | `trim/constants.json` | generated by `make trim-constants` |
 | `signoff/` | the configurations, the locked limits and the open items |
-| `doc/` | design review, design failures, recorded attempts, crossings and the extracted comparison |
+| `doc/` | the datasheet (generated from `doc/datasheet.rst.in`) with its plots, design review, design failures, recorded attempts, crossings and the extracted comparison |
 | `tests/` | tests of the trim procedure, the measurements and the benches' helpers, with their own cases and the planted faults |
