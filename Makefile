@@ -190,7 +190,7 @@ $(GATES): rtl/lna_trim.sv synth/lna_trim_gates.tcl lna/gates.py | $(VENV)/.done
 
 check sim test crossings schematic-run: gates
 
-# A code loaded through LE under a 4.5 GHz tone; about 40 minutes, so not a CI run
+# A code loaded through LE under a 4.5 GHz tone, about 50 minutes long and so not a CI run
 le-load: setup gates layout-extract
 	$(call record,$(PYTHON) -m lna.le_load --corner tt,build/le_load/tt.txt)
 

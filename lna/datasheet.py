@@ -200,6 +200,24 @@ def worst_pick(row):
     return "max"
 
 
+def whole_numbers(entries):
+    return bool(entries) and all(float(value).is_integer() for _, value in entries)
+
+
+def outside(entries, row):
+    """How many values miss the row's limits."""
+    return sum(1 for _, value in entries
+               if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]))
+
+
+def status(entries, row):
+    if "min" not in row and "max" not in row:
+        return "printed"
+    missed = outside(entries, row)
+    text = "met" if not missed else f"missed, {missed} of {len(entries)} outside"
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
 def electrical_rows(run_values, row_limits, names):
     rows = []
     for name in names:
@@ -207,7 +225,7 @@ def electrical_rows(run_values, row_limits, names):
         unit = row.get("unit", "")
         entries = run_values.get(name, [])
         found = spread(entries, worst_pick(row))
-        digits = digits_for(unit)
+        digits = 0 if whole_numbers(entries) else digits_for(unit)
         if found is None:
             rows.append((name, row, None))
             continue
@@ -219,27 +237,29 @@ def electrical_rows(run_values, row_limits, names):
 def electrical_table(extracted, schematic):
     row_limits = limits()
     names = [name for name in row_limits if name in extracted or name in schematic]
-    header = ["Row", "Limit", "Extracted: least", "typical (tt)", "greatest", "worst at",
+    header = ["Row", "Limit", "Extracted: least", "typical (tt)", "greatest", "worst at", "status",
               "Schematic: least", "typical (tt)", "greatest"]
     rows = []
     for (name, row, found), (_, _, plain) in zip(electrical_rows(extracted, row_limits, names),
                                                  electrical_rows(schematic, row_limits, names)):
         cells = [f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row)]
-        cells += ([found["least"], found["typical"] or "", found["greatest"], found["worst_where"]]
-                  if found else ["not run", "", "", ""])
-        cells += [plain["least"], plain["typical"] or "", plain["greatest"]] if plain else ["not run", "", ""]
+        cells += ([found["least"], found["typical"] or "", found["greatest"], found["worst_where"],
+                   status(extracted[name], row)] if found else ["not run", "", "", "", ""])
+        cells += ([plain["least"], plain["typical"] or "", plain["greatest"]] if plain
+                  else ["not in that run", "", ""])
         rows.append(cells)
-    return list_table(header, rows, widths=[34, 12, 8, 8, 8, 12, 8, 8, 8])
+    return list_table(header, rows, widths=[30, 12, 8, 8, 8, 12, 10, 8, 8, 8])
 
 
 def project_table(values):
     row_limits = project_limits()
-    header = ["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Worst at"]
+    header = ["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Worst at", "Status"]
     rows = []
     for name, row, found in electrical_rows(values, row_limits, [name for name in row_limits if name in values]):
         rows.append([f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row),
-                     found["least"], found["typical"] or "", found["greatest"], found["worst_where"]])
-    return list_table(header, rows, widths=[40, 12, 8, 8, 8, 14])
+                     found["least"], found["typical"] or "", found["greatest"], found["worst_where"],
+                     status(values[name], row)])
+    return list_table(header, rows, widths=[36, 12, 8, 8, 8, 14, 10])
 
 
 # CURVES
@@ -587,41 +607,52 @@ def pending_rows():
 
 # README RESULTS
 
+def summary_text(entries, row):
+    """The worst value and where it lies for a one-sided row, else the whole spread."""
+    if not entries:
+        return "not in that run"
+    unit = row.get("unit", "")
+    digits = 0 if whole_numbers(entries) else digits_for(unit)
+    found = spread(entries, worst_pick(row))
+    one_sided = ("min" in row) != ("max" in row)
+    if one_sided:
+        value = found["least"] if "min" in row else found["greatest"]
+        text = f"{number(value, digits)} {unit}".strip()
+        return f"{text}, {found['worst_where']}"
+    text = f"{number(found['least'], digits)} to {number(found['greatest'], digits)} {unit}".strip()
+    return f"{text} over {found['count']} values" if found["count"] > 1 else text
+
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
 def readme_results(extracted, schematic):
     row_limits = limits()
-    header = ["Figure", "Limit", "Extracted, tt", "Extracted, worst", "Schematic, worst", "Bench"]
+    header = ["Figure", "Limit", "Extracted, tt", "Extracted, all corners", "Schematic, all corners", "Status",
+              "Bench"]
     rows = []
     for name, row in row_limits.items():
         if name not in extracted:
             continue
-        pick = worst_pick(row)
-        digits = digits_for(row.get("unit", ""))
         unit = row.get("unit", "")
-        found = spread(extracted[name], pick)
-        plain = spread(schematic.get(name, []), pick)
-
-        def worst_text(view):
-            if view is None:
-                return "not run"
-            value = view["least"] if pick == "min" else view["greatest"]
-            return f"{number(value, digits)} {unit}, {view['worst_where']}".replace("  ", " ")
-
-        typical = found["typical"]
-        rows.append([row["about"][0].upper() + row["about"][1:], limit_text(row),
-                     f"{number(typical, digits)} {unit}".strip() if typical is not None else "",
-                     worst_text(found), worst_text(plain), row["figure"].split(".")[0]])
+        entries = extracted[name]
+        typical = [(where, value) for where, value in entries if corner_of(where) == "tt"]
+        rows.append([cell(row["about"][0].upper() + row["about"][1:]), limit_text(row), summary_text(typical, row),
+                     summary_text(entries, row), summary_text(schematic.get(name, []), row), status(entries, row),
+                     row["figure"].split(".")[0]])
     return markdown_table(header, rows)
 
 
 def project_markdown(values):
     row_limits = project_limits()
     rows = []
-    for name, row, found in electrical_rows(values, row_limits, [name for name in row_limits if name in values]):
-        unit = row.get("unit", "")
-        worst = found["least"] if worst_pick(row) == "min" else found["greatest"]
-        rows.append([row["about"][0].upper() + row["about"][1:], limit_text(row),
-                     f"{worst} {unit}".strip(), found["worst_where"]])
-    return markdown_table(["Row", "Limit", "Worst", "At"], rows)
+    for name, row in row_limits.items():
+        if name not in values:
+            continue
+        rows.append([cell(row["about"][0].upper() + row["about"][1:]), limit_text(row),
+                     summary_text(values[name], row), status(values[name], row)])
+    return markdown_table(["Row", "Limit", "Result", "Status"], rows)
 
 
 def bench_seconds(run, bench):
@@ -687,7 +718,7 @@ def fill(template, values):
             raise DatasheetError(f"{TEMPLATE}: no value for @{key}@")
         return values[key]
 
-    text = re.sub(r"@([A-Z_]+)@", replace, template)
+    text = re.sub(r"@([A-Z][A-Z0-9_]*)@", replace, template)
     return text
 
 

@@ -15,7 +15,7 @@ TONE = 4.5e9
 SOURCE_DBM = -30.0  # available from the 50 ohm source
 SOURCE_OHMS = 50.0
 
-# The tone is on for the load only, since every nanosecond of it costs about a second.
+# The tone is on for the load only, since every nanosecond of it costs about 0.8 s of run time.
 IDLE_LOAD = testbench.RAMP + 2e-6
 TONE_START = testbench.SETTLE_END
 TONE_SETTLED = TONE_START + 20e-9  # the coupling capacitors have charged

@@ -87,6 +87,7 @@ def test_device_group_unknown_fails():
 
 def test_fill_missing_value_fails():
     assert datasheet.fill("a @ROWS@ b", {"ROWS": "x"}) == "a x b"
+    assert datasheet.fill("@IIP3_RECORD@", {"IIP3_RECORD": "y"}) == "y"
     with pytest.raises(datasheet.DatasheetError, match="@ROWS@"):
         datasheet.fill("a @ROWS@ b", {})
 

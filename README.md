@@ -41,6 +41,28 @@ runs, and `doc/datasheet.rst` has the same figures with the curves, the noise co
 the recorded runs.
 
 <!-- results: written by make datasheet -->
+| Figure | Limit | Extracted, tt | Extracted, all corners | Schematic, all corners | Status | Bench |
+|---|---|---|---|---|---|---|
+| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.39 dB, tt | 11.23 dB, slow_hot | 11.39 dB, slow_hot | met | rf |
+| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -11.73 dB, tt | -11.43 dB, fast_hot | -11.90 dB, fast_hot | met | rf |
+| Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | >= 1 | 1.145, tt | 1.116, fast_cold | 1.109, fast_cold | met | rf |
+| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | <= 1 | 0.956, tt | 0.966, fast_cold | 0.966, fast_cold | met | rf |
+| S21 at 4.5 GHz after trim, every corner under mismatch | >= 11.5, <= 14.5 dB | 12.91 to 13.17 dB over 10 values | 11.73 to 14.35 dB over 50 values | 11.78 to 14.39 dB over 50 values | met | rf |
+| S21 at 4.5 GHz at the mid code, before trim: the spread that trim removes | >= 11.5, <= 14.5 dB (stretch) | 12.77 to 13.39 dB over 10 values | 11.79 to 14.43 dB over 50 values | 12.06 to 14.45 dB over 50 values | met (stretch) | rf |
+| Core current over replica current, error against the drawn ratio | none (stretch) | -13.81 to 8.89 % over 10 values | -15.96 to 12.97 % over 50 values | -6.74 to 11.12 % over 50 values | printed | rf |
+| Supply current after trim, from a settled transient | <= 12.5 mA | 10.11 mA, tt | 10.11 mA, tt | 10.14 mA, tt | met | rf |
+| Noise figure from .noise, greatest from 3.1 to 6 GHz, after trim, source at 290 K | <= 5 dB | 3.80 dB, tt | 4.93 dB, slow_hot | 4.82 dB, slow_hot | met | noise |
+| Noise figure from .noise at 3.1 GHz, after trim, source at 290 K | <= 4 dB (stretch) | 3.47 dB, tt | 4.55 dB, slow_hot | 4.48 dB, slow_hot | missed, 1 of 5 outside (stretch) | noise |
+| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 13.09 dB, tt | 13.09 dB, tt | 13.25 dB, tt | met | pulse |
+| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 13.09 dB, tt | 12.02 dB, slow_hot | 12.19 dB, slow_hot | met | pulse |
+| Core current within 5% of final after the end of a supply ramp from 0 V, the slower of 10 us and 1 ms ramps | <= 5 us | 0 us, tt | 0.052 us, fast_cold | 0.096 us, fast_cold | met | startup |
+| Verilog-A model against transistors, \|S21\| difference at 4.5 GHz, worst of codes 0, 16, 31 and the trimmed code | <= 0.5 dB | 0.08 dB, tt | 0.10 dB, fast_hot | not in that run | met | model |
+| Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | 2.19 dBm, tt | 0.30 dBm, fast_cold | not in that run | met (stretch) | model |
+| Failed checks of the self-checking trim register bench in Icarus | <= 0 | 0, tt | 0, tt | not in that run | met | logic |
+| Outputs unknown after reset in Icarus | <= 0 | 0, tt | 0, tt | not in that run | met | logic |
+| Routing and DRC violations of the trim register after the stock OpenROAD flow | <= 0 | 0, tt | 0, tt | not in that run | met | flow |
+| Worst setup slack at the slow and fast corners with a 5% derate | >= 0 ns | 9.97 ns, tt | 9.97 ns, tt | not in that run | met | flow |
+| Worst hold slack at the slow and fast corners with a 5% derate | >= 0 ns | 0.13 ns, tt | 0.13 ns, tt | not in that run | met | flow |
 <!-- end of results -->
 
 The mismatch draws follow the netlist's device order, so the extracted and the schematic runs
@@ -58,6 +80,18 @@ the tester, so its parts trim to the top of the range and leave the DAC units th
 at high temperature and low supply. From one whole `signoff run signoff/lna_project.toml`:
 
 <!-- project results: written by make datasheet -->
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Code picked by the production procedure, two codes left at each end of 0..31 | >= 2, <= 29 | 4 to 28 over 40 values | met |
+| Core current at 27 C and 1.2 V at the trimmed code, off 9.0 mA in steps of the code | >= -1, <= 1 | -1.728 to 0.979 over 40 values | missed, 3 of 40 outside |
+| Rollett K, least from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, inductor capacitance x0.5, 1, 2 | >= 1 | 1.113, fast_cold | met |
+| Rollett \|delta\|, greatest from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, inductor capacitance x0.5, 1, 2 | <= 1 | 0.966, fast_cold | met |
+| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 11.84 dB, slow_highres_hot | met |
+| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -11.08 dB, slow_highres_hot | met |
+| Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | >= 1 | 1.198, slow_highres_hot | met |
+| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | <= 1 | 0.941, slow_highres_hot | met |
+| S21 at 4.5 GHz after trim, under mismatch | >= 11.5, <= 14.5 dB | 12.21 to 12.44 dB over 10 values | met |
+| Replica current with codes 1, 2, 4, 8 and 16 loaded through the trim register against lna_rf at the same code, worst difference | <= 0.5 % | 0.00 %, slow_cold | met |
 <!-- end of project results -->
 
 Rows still open, with their best figures, are in `signoff/pending`.
@@ -75,6 +109,20 @@ fast corners with a 5% derate (`flow/lna_trim.sdc`), and the Icarus testbench ru
 these limits.
 
 <!-- serial timing: written by make datasheet -->
+| Parameter | Least (ns) | Checked by |
+|---|---:|---|
+| SCK period | 100 | flow and testbench |
+| SCK high | 40 | flow and testbench |
+| SCK low | 60 | flow and testbench |
+| SDI setup before SCK rising | 10 | flow and testbench |
+| SDI hold after SCK rising | 10 | flow and testbench |
+| Last SCK rising to LE rising | 50 | flow and testbench |
+| LE rising to next SCK rising | 50 | flow and testbench |
+| LE high | 40 | flow and testbench |
+| LE low | 40 | testbench only |
+| RST_N low | 20 | testbench only |
+| RST_N release to next SCK or LE rising (recovery) | 25 | flow and testbench |
+| Last SCK or LE rising to RST_N release (removal) | 10 | flow and testbench |
 <!-- end of serial timing -->
 
 ### Bench times
@@ -83,6 +131,15 @@ One run of each bench at tt on one thread, from the file times of its folder in 
 `signoff/lna.toml`.
 
 <!-- bench times: written by make datasheet -->
+| Bench | Time | Budget |
+|---|---:|---:|
+| rf | 10.9 s | 40 s |
+| noise | 4.3 s | 20 s |
+| pulse | 22.1 s | 120 s |
+| startup | 42.9 s | 60 s |
+| model | 72.6 s | 300 s |
+| logic | 0.1 s | 60 s |
+| flow | 48.2 s | 600 s |
 <!-- end of bench times -->
 
 ## Use
