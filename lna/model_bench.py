@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from lna import measure, model_fit
-from lna.testbench import (ROOT, BenchError, core_units, corner, fixture, idle, preamble, run, settle_control,
-                           standalone_corner, tester_trim, values)
+from lna.testbench import (CORE, ROOT, WRDATA_SETUP, BenchError, core_sum, core_units, corner, fixture, idle,
+                           preamble, run, settle_control, standalone_corner, tester_trim, values)
 
 CENTRE = 4.5e9
 COMPARED = (0, 16, 31)  # with the trimmed code
@@ -83,8 +83,7 @@ def check_start(log, names, core, code):
 
 
 def start_current(env, label):
-    return [f"let core_tone = {' + '.join(core_units(env))}", f"let core_start_{label} = core_tone[0]",
-            f"print core_start_{label}"]
+    return [core_sum(env), f"let core_start_{label} = {CORE}[0]", f"print core_start_{label}"]
 
 
 # TRANSISTOR RUNS
@@ -97,9 +96,7 @@ def small_signal(env, code):
         ".control",
         settle_control(env),
         "delete all",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *WRDATA_SETUP,
         SWEEP,
         f"wrdata sparam_{code}.dat S_2_1",
         ".endc",
@@ -125,9 +122,7 @@ def large_signal(env, code):
         ".control",
         settle_control(env),
         "delete all",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *WRDATA_SETUP,
         f"noise v(rfout) Vs lin 30 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1",
         "setplot noise1",
         "set filetype=ascii",
@@ -165,9 +160,7 @@ def transistor_two_tone(env, code, level_dbm):
         *two_tone_source(),
         ".control",
         settle_control(env),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *WRDATA_SETUP,
         *from_settled(env),
         f"alter @vtone1[sin] = [ 0 {amplitude:.9g} {TWO_TONE[0]:g} ]",
         f"alter @vtone2[sin] = [ 0 {amplitude:.9g} {TWO_TONE[1]:g} ]",
@@ -207,7 +200,7 @@ def compile_model(env):
 
 def model_deck(env, title, circuit, control):
     return "\n".join([f"* {title}", ".include lna_cards.spice", f".temp {env['temp']:g}", *circuit, ".control",
-                      "pre_osdi lna.osdi", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", *control,
+                      "pre_osdi lna.osdi", *WRDATA_SETUP, *control,
                       ".endc", ".end"])
 
 

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from lna import measure, trim
-from lna.testbench import (NX, OP_AGREEMENT, RESET_CODE, BenchError, corner, fixture, idle, preamble,
+from lna.testbench import (WRDATA_SETUP, NX, OP_AGREEMENT, RESET_CODE, BenchError, corner, fixture, idle, preamble,
                            core_units, run, settle_control, tester_currents, tester_trim, values)
 
 BAND = (3.1e9, 6.0e9)
@@ -41,9 +41,7 @@ def sweep(env, code):
         ".control",
         settle_control(env, {"replica_node_v": REPLICA_NODE, "supply_v": SUPPLY_NODE}),
         "delete all",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *WRDATA_SETUP,
         "sp lin 200 0.1g 20g 0",
         f"wrdata sparam_{code}.dat S_1_1 S_1_2 S_2_1 S_2_2",
         *wide_control(env, code),

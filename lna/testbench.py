@@ -161,6 +161,9 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 CORE = "core_ic"  # the eight Q1 collector currents summed
 
+# wrdata with one scale column, vector names and full precision
+WRDATA_SETUP = ("set wr_singlescale", "set wr_vecnames", "option numdgt=9")
+
 
 def view_of(netlist):
     try:
