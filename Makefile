@@ -9,7 +9,7 @@ ports_lna_gain := RFIN BASE COLL LF_A LF_B VSS
 ports_lna_out := COLL RFOUT VSS
 ports_lna_decap := VDD VSS
 ports_lna_bias := X BASE VSS
-ports_lna_iref := VDD VSS IOUT
+ports_lna_iref := VDD VSS IOUT GP
 ports_lna_dac := VDD VSS IIN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 .PHONY: netlist clean
@@ -40,7 +40,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup trim-constants stimulus code-sweep operating-point sim test check
+.PHONY: setup trim-constants stimulus host-lines code-sweep operating-point ft mirror-error sim test check
 
 setup: $(VENV)/.done
 
@@ -56,6 +56,9 @@ trim-constants: setup netlist layout-extract
 stimulus: setup
 	$(PYTHON) -m lna.stimulus benches/uwb_pulse.inc
 
+host-lines: setup
+	$(PYTHON) -m lna.load_bench --host-lines benches/host.inc
+
 # A run's printout is kept beside its folder, for the datasheet; a failed run keeps none.
 record = mkdir -p $(dir $(2)) && $(1) > $(2).part && mv $(2).part $(2) && cat $(2)
 
@@ -65,12 +68,22 @@ code-sweep: setup netlist layout-extract
 	$(call record,$(PYTHON) -m lna.code_sweep --corner slow_highres_hot,build/code_sweep/slow_highres_hot.md)
 
 operating-point: setup netlist layout-extract
-	$(PYTHON) -m lna.operating_point --corner tt
-	$(PYTHON) -m lna.operating_point --corner slow_cold --code 7
+	$(call record,$(PYTHON) -m lna.operating_point --corner tt,build/operating_point/tt.txt)
+	$(call record,$(PYTHON) -m lna.operating_point --corner slow_hot,build/operating_point/slow_hot.txt)
+	$(call record,$(PYTHON) -m lna.operating_point --corner slow_cold,build/operating_point/slow_cold.txt)
+
+# fT of one npn13G2 unit against collector current at tt, with the trimmed core current per emitter
+ft: setup netlist layout-extract
+	$(call record,$(PYTHON) -m lna.ft_bench --table tt,build/ft/tt.md)
+
+# Nominal mirror error at the trimmed code at tt and its drift at -20 and 85 C, in each view
+mirror-error: setup netlist layout-extract $(NETLIST_DIR)/lna_core_loaded.spice
+	$(call record,$(PYTHON) -m lna.operating_point --mirror --view extracted,build/mirror_error/extracted.txt)
+	$(call record,$(PYTHON) -m lna.operating_point --mirror --view schematic,build/mirror_error/schematic.txt)
 
 # STEP RUNS
 # Transients outside sign-off whose figures go to the datasheet. A run that does not settle fails.
-.PHONY: code-step supply-step
+.PHONY: code-step supply-step bond-sweep
 
 code-step: setup netlist layout-extract
 	$(call record,$(PYTHON) -m lna.code_step --corner tt,build/code_step/tt.txt)
@@ -79,19 +92,29 @@ code-step: setup netlist layout-extract
 supply-step: setup netlist layout-extract
 	$(call record,$(PYTHON) -m lna.supply_step --corner tt,build/supply_step/tt.txt)
 
+# The rf bench's sweeps with the supply bond from 0.5 to 2 nH, the ground return at its nominal 0.1 nH
+bond-sweep: setup netlist layout-extract
+	$(call record,$(PYTHON) -m lna.bond_sweep --corner tt,build/bond_sweep/tt.md)
+	$(call record,$(PYTHON) -m lna.bond_sweep --corner fast_cold,build/bond_sweep/fast_cold.md)
+
 # RUNS FOR THE DOCUMENTS
 # The schematic with its estimated loads at the five corners, and the crossings on the drawn core.
-.PHONY: schematic-run crossings
+.PHONY: schematic-run crossings window-30
 
 schematic-run: setup $(NETLIST_DIR)/lna_core_loaded.spice
 	signoff sim benches/schematic.toml rf noise pulse startup --out build/schematic_run
 
+# The gain window at 4.5 GHz over 30 fixed-seed samples at its two worst corners
+window-30: setup netlist layout-extract gates
+	signoff sim signoff/lna.toml rf --corner slow_hot,fast_cold --samples 30 -j 8 --out build/window_30 \
+		> build/window_30.log && grep -E '^row s21_4g5' build/window_30.log
+
 crossings: setup netlist layout-extract
-	signoff sim benches/crossings.toml rf noise pulse startup --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml rf wide noise pulse startup --samples 0 --out build/crossings
 
 # BENCHES AND SIGN-OFF
 sim: setup netlist layout-extract
-	signoff sim signoff/lna.toml pulse --corner tt
+	signoff sim signoff/lna.toml pulse --corner tt --out build/sim
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
@@ -126,7 +149,11 @@ $(NETLIST_DIR)/lna_core.spice: $(LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core
 $(NETLIST_DIR)/lna_core_loaded.spice: $(LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice
 	cat $^ > $@
 
-$(LAYOUT_DIR)/lna_core.gds: layout/lna_core.tcl layout/devices.py
+LAYOUT_SCRIPTS := layout/lna_core.tcl layout/primitives.tcl layout/dac.tcl layout/switches.tcl layout/gain.tcl \
+	layout/signal_path.tcl layout/bias.tcl layout/reference.tcl layout/decap.tcl layout/supply.tcl layout/straps.tcl \
+	layout/devices.py layout/outline.py
+
+$(LAYOUT_DIR)/lna_core.gds: $(LAYOUT_SCRIPTS) layout/values_lower.tcl
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $@
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 < /dev/null

@@ -1,20 +1,16 @@
 * S21 of the drawn core at the reset code, with its inductors as lumped models off the core
 .include spice/lna_ind.spice
 
-* SUPPLY THROUGH THE BOND WIRE, RAMPED FROM 0 V
-Vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
+.include benches/fixture.inc
 
 * CORE AT CODE 16 (TRIM4 HIGH) WITH L2 AND LF
-Xcore vdd 0 rfin rfout 0 0 0 0 vdd coll lf_a lf_b lna_core
-XL2 vdd coll 0 lna_ind l=3.5n
-XLf lf_a lf_b 0 lna_ind l=3n
+Xcore vdd vss rfin rfout vss vss vss vss vdd coll lf_a lf_b lna_core
+XL2 vdd coll vss lna_ind l=3.5n
+XLf lf_a lf_b vss lna_ind l=3n
 
-* 50 OHM PORTS, DETECTOR LOAD
+* 50 OHM PORTS
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-Cdet rfout 0 150f
 
 .option method=gear reltol=1e-4
 .control

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was given, with the requirements, to reviewers who had no part in it. They worked
-concrete cases through it by hand and reported only faults they could show. A second set of
+concrete cases through it from the documents and reported only faults they could show. A second set of
 cases came later from a reading of the plan and the specification, with nothing simulated.
 Then the first whole circuit was read and simulated in the same way, and the revised plan read
 once more. The tables keep each finding, what the design does about it and the run that covers
@@ -88,7 +88,8 @@ Findings on the plan
      - The gate line carries 29 pF of MIM, and every switch is sized with its group so each
        group charges with one time constant.
      - ``make code-step``: 15 to 16 settles within 1% in 0.71 us at tt and 0.76 us at
-       slow_cold (``doc/crossings.rst``); the LE load through kobuwb_lna is not built yet.
+       slow_cold (``doc/crossings.rst``); ``make le-load`` loads a code through LE on kobuwb_lna
+       under a tone.
    * - R9
      - A failed operating point silently becomes a transient one in S-parameter and noise runs.
      - minor
@@ -325,3 +326,118 @@ Findings on the revised plan
        extraction does not have, which this move brought to light; it now reaches the net in
        both views.
      - ``pulse_gain``, ``pulse_gain_typical`` and ``startup`` at five corners.
+
+Findings on the specification as built, and on the second revision
+------------------------------------------------------------------
+
+The first generation, with every locked row met on an ideal ground, was read and simulated on
+copies with a ground return in the fixture, larger units, 30 seeds and the trim crossings (G1 to
+G10). The plan for the second generation was then read once more, with nothing simulated (H1 to
+H4). Figures in the third column are from the second generation's whole ``signoff run`` of
+``signoff/lna.toml`` and ``signoff/lna_project.toml`` (extracted core, fixture with its 0.1 nH
+ground return), unless a row names another run. Rows still open stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Test or run
+   * - G1
+     - The fixture tied VSS to the ideal ground. With 0.1 nH in the return, K at the fast
+       corners fell below 1 and K to 100 GHz to 0.73.
+     - serious
+     - ``benches/fixture.inc`` returns VSS through 0.1 nH and 0.02 ohm to the ground of the
+       source and load, with the detector's 150 fF on the chip side, and every bench and deck
+       takes it (the core bench too). Rlf went from 242 to 139 ohm, which damps Lf's resonance
+       near 20 GHz that the ground return brought down into the locked range, and K to 20 GHz is
+       1.07 or more at every corner. K to 100 GHz is still 0.77 to 0.85 (open, three attempts).
+       The datasheet states a ground of 0.1 nH or less.
+     - ``rollett_k`` at five corners; ``wide`` bench with the ground at 0, 0.1 and 0.2 nH;
+       ``doc/attempts/second_generation.rst``.
+   * - G2
+     - NF at slow_hot was 4.93 dB against 5 dB, and larger units broke the fT density.
+     - serious
+     - Nine units at 1.0 mA an emitter (fT 0.874 of the kit's peak at tt), Rs 2.0 ohm of rsil,
+       Rf 327 ohm. NF at slow_hot is 4.66 dB. The 4.5 dB margin row stays open with three
+       attempts.
+     - noise bench at five corners; ``nf_margin``; ``ft_near_peak``.
+   * - G3
+     - The window at 4.5 GHz kept 0.07 dB over 30 seeds.
+     - serious
+     - The centre is 13.0 dB at tt, and the window reads 11.76 to 14.28 dB over 50 samples. The
+       spread comes from Rf's rppd corner, which more rsil does not take out, so the 12 to 14 dB
+       margin row stays open with three attempts.
+     - ``s21_4g5_trimmed``; ``s21_4g5_margin``; ``make window-30``.
+   * - G4
+     - The gain did not roll off above the band (noise excess 6.5 dB).
+     - serious in use
+     - Not fixed. An output ladder gave 3.7 to 4.2 dB but went unstable through the ground
+       return. The excess is 5.6 dB, and the row stays open with three attempts.
+     - ``noise_excess_wide`` at five corners.
+   * - G5
+     - At ff MOS, low rppd and best-case HBT at 85 C and 1.32 V a sample trimmed to code 1.
+     - serious
+     - The corner is ``fast_lowres_hot`` of the project's configuration, with the trim rows at 10
+       samples. R1 was re-centred (60.1 by 0.965 um), so the typical part trims to code 14 and
+       both crossings keep two codes at each end.
+     - ``trim_code_margin`` at both crossings.
+   * - G6
+     - DAC steps at the top codes at slow high-rppd shrank below 0.84 of nominal, and half the
+       core outline was empty.
+     - minor
+     - The outline is 158,517 um2 (from 244,956 um2). The step check is not rerun for the second
+       generation (open).
+     - core area in the README; ``make code-sweep``.
+   * - G7
+     - S21 had a plateau near 1 GHz from the supply bond.
+     - minor
+     - ``make bond-sweep`` runs 0.5 to 2 nH at tt and fast_cold and says where the plateau is.
+       L2's local return is not changed.
+     - ``make bond-sweep``.
+   * - G8
+     - The mirror error compared medians of different samples in the two views.
+     - minor
+     - ``make mirror-error`` prints the nominal error at the trimmed code per view and its drift
+       at -20 and 85 C.
+     - ``make mirror-error``.
+   * - G9
+     - ``make operating-point`` stopped at slow_hot.
+     - minor
+     - It runs at tt, slow_hot and slow_cold at each corner's trimmed code and prints VCB and a
+       small-signal estimate of the input level at which the collector-base junction reaches
+       zero bias (-23.2 dBm at slow_hot).
+     - ``make operating-point``.
+   * - G10
+     - The start-up kick drove a lone node in each view.
+     - minor
+     - lna_iref brings its PMOS gate line out as GP, and lna_core names it IREF_GATE, so both
+       views have the net. The deck fails if the kicked net never rises.
+     - ``startup`` at five corners.
+   * - H1
+     - The shared DAC needs 27 of the 27 codes that leave two at each end.
+     - serious
+     - Re-centred for nine units, with both crossings as corners. The range is still tight
+       (codes 2 to 28 at the crossings) and has no room yet for the upper-band variant.
+     - ``trim_code_margin``.
+   * - H2
+     - Larger units break the peak-fT density.
+     - serious
+     - The fT bench measures one unit at tt (peak 347 GHz at 2.67 mA, 85% at 0.89 mA). Nine units
+       run 1.0 mA each, fT 0.874 of the peak.
+     - ``ft_near_peak``; ``make ft``.
+   * - H3
+     - lna_bias froze N Rs and N Rb at eight.
+     - serious
+     - Rse and the Rb string follow the gain stage (nine of each), and a test compares them in
+       the netlists.
+     - ``tests/test_schematics.py``.
+   * - H4
+     - The per-run budgets did not bound CI.
+     - moderate
+     - The README gives the wall time and core-minutes of the last whole run. The per-run
+       budgets are not yet set from measured times (open).
+     - README.

@@ -53,3 +53,54 @@ stage and adds its own noise. The DAC's wiring (9.7 pF over the whole core) sits
 RF does not reach. The slow_hot noise figure is left 0.07 dB inside its limit, the tightest
 margin of the design. The samples differ between the views, since the fixed seeds give each
 device its draw in netlist order.
+
+First and second generation
+---------------------------
+
+Both generations on the extracted core in the fixture with its 0.1 nH ground return, after the
+tester trim. The first generation's figures are from ``signoff sim`` of the rf, wide and noise
+benches on its extraction with the new fixture (no mismatch). The second generation's are from
+the whole ``signoff run`` of ``signoff/lna.toml`` and ``signoff/lna_project.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First, tt
+     - Second, tt
+     - First, fast_cold
+     - Second, fast_cold
+   * - S21, least over 3.1 to 6 GHz
+     - 12.52 dB
+     - 12.36 dB
+     - 13.76 dB
+     - 13.55 dB
+   * - S11, greatest over 3.1 to 6 GHz
+     - -14.40 dB
+     - -13.10 dB
+     - -14.28 dB
+     - -13.35 dB
+   * - NF, greatest over 3.1 to 6 GHz
+     - 3.72 dB
+     - 3.58 dB
+     - 2.80 dB
+     - 2.70 dB
+   * - K, least to 20 GHz
+     - 1.005
+     - 1.124
+     - 0.957
+     - 1.091
+   * - K, least to 100 GHz over the ground sweep
+     - 0.767
+     - 0.807
+     - 0.727
+     - 0.774
+   * - Output noise 0.1 to 20 GHz over its in-band part
+     - 6.00 dB
+     - 5.64 dB
+     - 5.98 dB
+     - 5.59 dB
+
+At slow_hot NF went from 4.83 to 4.66 dB and the least S21 from 11.34 to 11.20 dB. S21 at 10 GHz
+at tt is 9.8 dB (11.6 dB in the first generation's run with the ideal ground), since the lower
+Rlf weakens Lf's lift above the band.

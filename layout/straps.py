@@ -28,6 +28,8 @@ def read_straps(path):
         raise StrapError(f"{path} lacks {', '.join(missing)}")
     if len(straps["rs_drop"]) != len(straps["rs_return"]) or not straps["qr_strap"] or len(straps["rse_return"]) != 1:
         raise StrapError(f"{path}: the drops, returns and replica entries do not pair up")
+    if "rs_piece_w" in straps and len(straps["rs_piece_w"]) != len(straps["rs_drop"]):
+        raise StrapError(f"{path}: the Rs piece widths do not pair up with the drops")
     return straps
 
 
@@ -37,9 +39,33 @@ def resistor(name, a, b, ohms):
     return f"R{name} {a} {b} {ohms:.6g} tc1={METAL_TC1:g}"
 
 
+# An odd number of units gives Rs pieces of different widths and returns, so each piece that the
+# extraction lists is paired with the table's entry of its own width.
+def pair_pieces(lines, rs, straps):
+    widths = []
+    for n in rs:
+        values = dict(word.split("=", 1) for word in lines[n].split() if "=" in word)
+        if "w" not in values:
+            raise StrapError(f"{lines[n].split()[0]} has no w")
+        widths.append(number(values["w"]) * 1e6)
+    if "rs_piece_w" not in straps:
+        if len(set(round(w, 3) for w in widths)) > 1:
+            raise StrapError("the Rs pieces differ in width, and the straps give no widths to pair them by")
+        return list(range(len(rs)))
+    order, free = [], list(range(len(straps["rs_piece_w"])))
+    for w in widths:
+        match = next((k for k in free if abs(straps["rs_piece_w"][k] - w) <= 0.005 * w), None)
+        if match is None:
+            raise StrapError(f"no Rs piece of {w:g} um in the straps")
+        free.remove(match)
+        order.append(match)
+    return order
+
+
 def strap(text, straps):
     lines = text.splitlines()
-    if not lines or not re.match(r"\* lna_core, extracted by Magic", lines[0]):
+    header = re.match(r"\* (lna_core\w*), extracted by Magic", lines[0]) if lines else None
+    if not header:
         raise StrapError("the input is not signoff's extraction of lna_core")
     ends = next((n for n, line in enumerate(lines) if line.lower().startswith(".ends")), None)
     if ends is None:
@@ -73,7 +99,8 @@ def strap(text, straps):
         words[0], words[3] = f"Xgain_XQ1_{unit}", node
         lines[n] = " ".join(words)
         added.append(resistor(f"strap_q1_{unit}", node, Q1_EMITTER, ohms))
-    for piece, (n, drop, back) in enumerate(zip(rs, straps["rs_drop"], straps["rs_return"]), start=1):
+    for piece, (n, entry) in enumerate(zip(rs, pair_pieces(lines, rs, straps)), start=1):
+        drop, back = straps["rs_drop"][entry], straps["rs_return"][entry]
         words = lines[n].split()
         top, bottom = f"{Q1_EMITTER}_drop{piece}", f"xgain_rs_return{piece}"
         words[1], words[2] = top, bottom
@@ -92,7 +119,7 @@ def strap(text, straps):
     added.append(resistor("return_rse", words[2], GROUND, straps["rse_return"][0]))
 
     body, merged = merge_fingers(lines[1:ends])
-    head = ["* lna_core, extracted by Magic, with the emitter straps and ground returns of layout/lna_core.tcl,",
+    head = [f"* {header.group(1)}, extracted by Magic, with the emitter straps and ground returns of layout/lna_core.tcl,",
             "* and the parallel MOS fingers joined"]
     return "\n".join(head + body + ["* MOS, PARALLEL FINGERS JOINED"] + merged
                      + ["* EMITTER STRAPS AND GROUND RETURNS"] + added + lines[ends:]) + "\n"

@@ -26,7 +26,7 @@ def trim_source(bit):
     if before != after:
         points += [(STEP, "{vdd}" if before else "0"), (STEP + EDGE, "{vdd}" if after else "0")]
     text = " ".join(f"{time:.12e} {level}" for time, level in points)
-    return f"Vtrim{bit} trim{bit} 0 pwl({text})"
+    return f"Vtrim{bit} trim{bit} vss pwl({text})"
 
 
 def step_deck(env):
@@ -34,20 +34,15 @@ def step_deck(env):
     return "\n".join([
         f"* code step from {FROM_CODE} to {TO_CODE} at {env['name']}",
         testbench.preamble(env),
+        testbench.fixture_text(),
         f"""
-* SUPPLY THROUGH THE BOND WIRE
-Vsup vsup 0 pwl(0 0 {testbench.RAMP} {{vdd}})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
-
 * TRIM PINS, {EDGE * 1e12:g} PS EDGES
 {sources}
 
 * AMPLIFIER, TERMINATED
-Xdut vdd 0 rfin rfout trim0 trim1 trim2 trim3 trim4 lna_rf
+Xdut vdd vss rfin rfout trim0 trim1 trim2 trim3 trim4 lna_rf
 Rsource rfin 0 50
 Rload rfout 0 50
-Cdet rfout 0 150f
 """,
         ".control",
         f"save v(vdd) {GATE_LINE} {' '.join(testbench.core_units(env))}",

@@ -132,21 +132,16 @@ def deck(env):
         testbench.preamble(env),
         f".include {logic_include(env['dir'])}",
         f".include {load_bench.TOP}",
+        testbench.fixture_text(),
         f"""
-* SUPPLY THROUGH THE BOND WIRE
-Vsup vsup 0 dc {{vdd}} pwl(0 0 {testbench.RAMP} {{vdd}})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
-
 * HOST LINES: CODE {FROM_CODE} WHILE IDLE, CODE {TO_CODE} UNDER THE TONE
 {host}
 
-* {SOURCE_DBM:g} DBM TONE THROUGH 50 OHM, DETECTOR LOAD
+* {SOURCE_DBM:g} DBM TONE THROUGH 50 OHM
 Vtone src 0 sin(0 {amplitude:.6e} {TONE:g} {TONE_START:.9e})
 Rsource src rfin {SOURCE_OHMS:g}
-Xdut vdd 0 rfin rfout rst_n sck sdi le kobuwb_lna
+Xdut vdd vss rfin rfout rst_n sck sdi le kobuwb_lna
 Rload rfout 0 50
-Cdet rfout 0 150f
 """,
         ".control",
         "save v(src) v(rfout)",

@@ -38,13 +38,15 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # FIXTURE PIECES
-# The model runs take the ports and the detector load from the transistor fixture itself.
+# The model runs take the ports and the detector load from the transistor fixture itself. The
+# model is fitted to transistor runs through the ground model, so it stands for the IP with its
+# ground, and the chip-side node vss is the model's own ground 0.
 
 def fixture_lines(names):
     lines = [line for line in fixture(0).splitlines() if line.split()[:1] and line.split()[0] in names]
     if len(lines) != len(names):
         raise BenchError(f"the fixture has no {', '.join(names)}")
-    return lines
+    return [" ".join("0" if word == "vss" else word for word in line.split()) for line in lines]
 
 
 def detector_farads():

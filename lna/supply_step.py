@@ -65,28 +65,24 @@ def write_tone(path):
 def step_deck(env, tone):
     supply = [(0, 0), (testbench.RAMP, LOW), (UP, LOW), (UP + EDGE, HIGH), (DOWN, HIGH), (DOWN + EDGE, LOW)]
     if tone:
-        source = "* 4.5 GHZ BURSTS THROUGH 50 OHM, DETECTOR LOAD\n.include tone.inc\nRsource src rfin 50"
+        source = "* 4.5 GHZ BURSTS THROUGH 50 OHM\n.include tone.inc\nRsource src rfin 50"
         saves, name = "v(src) v(rfout)", "supply_tone"
     else:
-        source = "* TERMINATED, DETECTOR LOAD\nRsource rfin 0 50"
+        source = "* TERMINATED\nRsource rfin 0 50"
         saves, name = "", "supply_step"
     return "\n".join([
         f"* supply step {LOW:g} to {HIGH:g} V and back at {env['name']}",
         testbench.preamble(env, vdd=LOW),
+        testbench.fixture_text(),
         f"""
-* SUPPLY THROUGH THE BOND WIRE
-Vsup vsup 0 pwl({' '.join(f'{time:.12e} {level:g}' for time, level in supply)})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
-
 * AMPLIFIER AT CODE {CODE}
-Xdut vdd 0 rfin rfout {testbench.trim_pins(CODE)} lna_rf
+Xdut vdd vss rfin rfout {testbench.trim_pins(CODE)} lna_rf
 
 {source}
 Rload rfout 0 50
-Cdet rfout 0 150f
 """,
         ".control",
+        f"alter @vsup[pwl] = [ {' '.join(f'{time:.12e} {level:g}' for time, level in supply)} ]",
         f"save {saves} {' '.join(testbench.core_units(env))}",
         f"tran 10n {END:.12e} 0",
         testbench.core_sum(env),

@@ -11,13 +11,8 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TESTER_TEMP = 27
 TESTER_VDD = 1.2
 RESET_CODE = 16
-NX = 8  # Q1 emitters over the one of QR
 
-# Supply ramp, then settling, both in seconds; the mean of the last microsecond is the idle state.
-RAMP = 10e-6
-SETTLE_END = 20e-6
-SETTLED_DRIFT = 1e-3
-OP_AGREEMENT = 0.01
+FIXTURE = ROOT / "benches" / "fixture.inc"
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)", re.IGNORECASE)
 FATAL = re.compile(r"fatal|timestep too small|no convergence|simulation\(s\) aborted|"
@@ -29,8 +24,9 @@ NAN_RECOVERED = (r"\n*The temperature limiting function received NaN\.\n"
                  r"(?:\n|Note: Starting dynamic gmin stepping\n|"
                  r"OSDI\(debug\) \S+: WARNING: [^\n]* is greater than specified by [vj]max\n)*"
                  r"Note: Dynamic gmin stepping completed\n")
-# Accepted in the op after the settled transient, whose gmin-stepped result idle() compares with that transient
-SETTLED_OP_NAN = re.compile(NAN_RECOVERED + r"(?=\n*No\. of Data Rows : 1\nidd_op = )")
+# Accepted in the op after the settled transient, and in the op that a wide-band run solves again after
+# reset, whose gmin-stepped results the benches compare with that transient (idle(), core_op_*)
+SETTLED_OP_NAN = re.compile(NAN_RECOVERED + r"(?=\n*No\. of Data Rows : 1\n(?:idd_op|core_op_\w+) = )")
 # Accepted at a transient's start from 0 V only where every node and branch solved to zero, the one state without supply
 ZERO_SUPPLY_NAN = re.compile(NAN_RECOVERED + r"(?=\n*Initial Transient Solution\n-+\n\n*Node +Voltage\n-+ +-+\n\n*"
                                              r"((?:\S+ +\S+\n)+))")
@@ -134,23 +130,71 @@ def standalone_corner(folder, name="tt", temp=None, vdd=None, view="extracted"):
 
 # FIXTURE
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def fixture_parameters(text):
+    """The .param values of the fixture, as numbers where written as numbers and as text where expressions."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for assignment in words[1:]:
+            name, equals, value = assignment.partition("=")
+            if not equals or not name or not value:
+                raise BenchError(f"unparsed .param assignment {assignment!r} in the fixture")
+            if name.lower() in found:
+                raise BenchError(f"fixture parameter {name} set twice")
+            found[name.lower()] = value if value.startswith("{") else spice_number(value)
+    return found
+
+
+def fixture_text():
+    try:
+        return FIXTURE.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the fixture {FIXTURE}: {error.strerror}") from error
+
+
+def fixture_parameter(name):
+    value = fixture_parameters(fixture_text()).get(name)
+    if not isinstance(value, float):
+        raise BenchError(f"the fixture gives no number for {name} ({value!r})")
+    return value
+
+
+# Supply ramp, then settling, both in seconds; the mean of the last microsecond is the idle state.
+RAMP = fixture_parameter("ramp")
+SETTLE_END = 20e-6
+SETTLED_DRIFT = 1e-3
+OP_AGREEMENT = 0.01
+
+
 def trim_pins(code):
     if not 0 <= code <= 31:
         raise BenchError(f"code {code} outside 0..31")
-    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
+    return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(5))
 
 
 def fixture(code, ports=True):
-    """Bond-wired supply ramp, the amplifier at a static code, and the detector load."""
-    text = f"""
-Vsup vsup 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
-Xdut vdd 0 rfin rfout {trim_pins(code)} lna_rf
-Cdet rfout 0 150f
+    """The shared fixture with lna_rf at a static code, and the S-parameter ports if asked."""
+    text = fixture_text() + f"""
+* AMPLIFIER AT CODE {code}
+Xdut vdd vss rfin rfout {trim_pins(code)} lna_rf
 """
     if ports:
-        text += """V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+        text += """
+* PORTS, RETURNED TO THE SOURCE AND LOAD GROUND
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 """
     return text
@@ -177,13 +221,50 @@ def view_of(netlist):
     raise BenchError(f"{netlist} holds neither the schematic leaves nor the extracted core")
 
 
+def count_q1(text, view):
+    """Number of Q1 unit instances in a core netlist of either view."""
+    if view == "schematic":
+        block = re.search(r"^\.subckt\s+lna_gain\b.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not block:
+            raise BenchError("the netlist has no lna_gain subcircuit")
+        text, prefix = block.group(0), "xq1_"
+    elif view == "extracted":
+        prefix = "xgain_xq1_"
+    else:
+        raise BenchError(f"no view {view}")
+    units = set()
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words or not re.fullmatch(rf"{prefix}\d+", words[0]):
+            continue
+        if "npn13g2" not in words or "nx=1" not in words:
+            raise BenchError(f"{words[0]} is not an npn13G2 unit with Nx = 1")
+        if words[0] in units:
+            raise BenchError(f"{words[0]} appears twice")
+        units.add(words[0])
+    if not units:
+        raise BenchError("the netlist has no Q1 unit")
+    return len(units)
+
+
+def q1_count(env):
+    """N, the Q1 units of the core that env simulates; QR is one of them."""
+    if "units" not in env:
+        try:
+            text = Path(env["netlist"]).read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read the cell netlist {env['netlist']}: {error.strerror}") from error
+        env["units"] = count_q1(text, env["view"])
+    return env["units"]
+
+
 def inner(env, leaf, name):
     """Node or device name of a leaf inside lna_core, as the view spells it."""
     return f"x{leaf}{'.' if env['view'] == 'schematic' else '_'}{name}"
 
 
 def q1_units(env):
-    return [f"@q.xdut.xcore.{inner(env, 'gain', f'xq1_{unit}')}.qnpn13g2" for unit in range(1, NX + 1)]
+    return [f"@q.xdut.xcore.{inner(env, 'gain', f'xq1_{unit}')}.qnpn13g2" for unit in range(1, q1_count(env) + 1)]
 
 
 def core_units(env):

@@ -3,8 +3,18 @@ import re
 import numpy as np
 import pytest
 
-from lna import load_bench
+from lna import load_bench, testbench
 from lna.testbench import BenchError
+
+RELEASE = 11e-6  # the fixture's ramp of 10 us and 1 us more
+
+
+def time_of(word):
+    """A PWL time, with the fixture's release time put in for {release} and {release+offset}."""
+    match = re.fullmatch(r"\{release(?:\+([^}]+))?\}", word)
+    if match:
+        return RELEASE + (float(match.group(1)) if match.group(1) else 0.0)
+    return float(word)
 
 
 def line_points(text, name):
@@ -12,7 +22,7 @@ def line_points(text, name):
     source = re.search(rf"^V{name} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
     levels = [0.0 if level == "0" else 1.0 if level == "{vdd}" else float(level[1:].split("*")[0])
               for level in source[1::2]]
-    return np.array([float(time) for time in source[0::2]]), np.array(levels)
+    return np.array([time_of(time) for time in source[0::2]]), np.array(levels)
 
 
 def level_at(text, name, time):
@@ -77,9 +87,35 @@ def test_edges_last_two_nanoseconds():
 def test_reset_is_held_low_over_the_ramp_and_released_after_it():
     text = load_bench.host_lines([(1, 20e-6)])
     assert level_at(text, "rst", 5e-6) == 0
-    assert level_at(text, "rst", load_bench.RELEASE - 1e-9) == 0
-    assert level_at(text, "rst", load_bench.RELEASE + load_bench.EDGE) == 1
-    assert load_bench.RELEASE > 10e-6
+    assert level_at(text, "rst", RELEASE - 1e-9) == 0
+    assert level_at(text, "rst", RELEASE + load_bench.RESET_EDGE / 2) == pytest.approx(0.5)
+    assert level_at(text, "rst", RELEASE + load_bench.RESET_EDGE) == 1
+    times, _ = line_points(text, "rst")
+    assert times[-1] - times[1] == pytest.approx(10e-9, rel=1e-6)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_reset_release_follows_the_supply_ramp():
+    release = testbench.fixture_parameters(testbench.fixture_text())["release"]
+    match = re.fullmatch(r"\{ramp\+([^}]+)\}", release)
+    assert match, release
+    assert testbench.spice_number(match.group(1)) == pytest.approx(1e-6)
+    assert testbench.RAMP == pytest.approx(10e-6)
+    assert RELEASE == pytest.approx(testbench.RAMP + 1e-6)
+    assert RELEASE < load_bench.FIRST_LOAD
+
+
+def test_idle_lines_hold_low():
+    text = load_bench.host_lines([])
+    for name in ("sck", "sdi", "le"):
+        assert re.search(rf"^V{name} {name}_drive 0 0$", text, re.MULTILINE)
+        assert re.search(rf"^R{name} {name}_drive {name} 100$", text, re.MULTILINE)
+
+
+def test_committed_host_lines_are_current(tmp_path):
+    path = tmp_path / "host.inc"
+    load_bench.write_host_lines(path)
+    assert load_bench.HOST_LINES.read_text() == path.read_text()
 
 
 def test_overlapping_loads_fail():

@@ -114,3 +114,211 @@ def test_netlists_follow_the_rule():
     assert lines
     wrong = [problem for line in lines for problem in wrong_values(line)]
     assert not wrong, "\n".join(wrong)
+
+
+# REPLICA LEG
+# The kit's rsil at the typical corner: the sheet over the drawn squares, 10 nm wider than drawn,
+# and a contact resistance at each end that scales with 1/w.
+
+RSIL_SHEET = 7.0  # ohm per square
+RSIL_END = 4.5e-6  # ohm m, each end
+RSIL_WIDENING = 0.01e-6
+GEOMETRY = ("w", "l", "b", "m")
+
+
+def subckt(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no subcircuit {name}")
+    devices = {}
+    for line in match.group(0).splitlines()[1:-1]:
+        if not line.strip() or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            raise ValueError(f"{name}: continued line '{line}'")
+        words = line.split()
+        key = words[0].lower()
+        if key in devices:
+            raise ValueError(f"{name}: {words[0]} twice")
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 3:
+            raise ValueError(f"{name}: cannot read '{line}'")
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        devices[key] = {"name": words[0], "nodes": positional[:-1], "model": positional[-1].lower(),
+                        "values": {name.lower(): text for name, text in values.items()}}
+    return devices
+
+
+def value(device, key):
+    if key not in device["values"]:
+        raise ValueError(f"{device['name']}: no {key}")
+    return float(number(device["values"][key])[0])
+
+
+def geometry(device):
+    values = device["values"]
+    return (device["model"],) + tuple(number(values[key])[0] if key in values else None for key in GEOMETRY)
+
+
+def rsil_ohms(device):
+    if device["model"] != "rsil":
+        raise ValueError(f"{device['name']} is {device['model']}, not rsil")
+    if value(device, "b") != 0:
+        raise ValueError(f"{device['name']}: bends are not handled")
+    width = value(device, "w")
+    ohms = RSIL_SHEET * value(device, "l") / (width + RSIL_WIDENING) + 2 * RSIL_END / width
+    return ohms / value(device, "m")
+
+
+def emitter_resistance(devices, emitter, ground, cell):
+    pieces = [device for device in devices.values()
+              if device["model"] == "rsil" and sorted(device["nodes"][:2]) == sorted([emitter, ground])]
+    if not pieces:
+        raise ValueError(f"{cell}: no rsil from {emitter} to {ground}")
+    return 1 / sum(1 / rsil_ohms(piece) for piece in pieces)
+
+
+def unit(device):
+    if device["model"] != "npn13g2" or device["values"].get("nx") != "1":
+        raise ValueError(f"{device['name']} is not an npn13G2 unit with Nx = 1")
+    return device
+
+
+def replica_problems(gain_text, bias_text):
+    """What keeps the replica leg from following the gain stage: N Rs in Rse and N times Rb to QR's base."""
+    gain, bias = subckt(gain_text, "lna_gain"), subckt(bias_text, "lna_bias")
+    units = [unit(device) for key, device in gain.items() if re.fullmatch(r"xq1_\d+", key)]
+    if not units:
+        raise ValueError("lna_gain has no Q1 unit")
+    emitters = {device["nodes"][2] for device in units}
+    if len(emitters) != 1:
+        raise ValueError(f"the Q1 units have emitters {sorted(emitters)}")
+    count = len(units)
+    if "xqr" not in bias or "xrb" not in bias:
+        raise ValueError("lna_bias has no QR or no Rb")
+    collector, base, emitter, ground = unit(bias["xqr"])["nodes"][:4]
+
+    problems = []
+    rs = emitter_resistance(gain, emitters.pop(), units[0]["nodes"][3], "lna_gain")
+    rse = emitter_resistance(bias, emitter, ground, "lna_bias")
+
+    # The drawn Rse takes in the emitter straps, which the schematic lacks, so it sits a few percent
+    # over N Rs. Half an Rs more or less moves the core by about half a code.
+    if abs(rse / rs - count) >= 0.5:
+        problems.append(f"Rse is {rse / rs:.2f} Rs, for {count} Q1 units")
+
+    string = {key: device for key, device in bias.items() if re.fullmatch(r"xrb\d+", key)}
+    if len(string) != count:
+        problems.append(f"{len(string)} Rb in the replica's string, for {count} Q1 units")
+    problems += [f"{device['name']} differs from Rb" for device in string.values()
+                 if geometry(device) != geometry(bias["xrb"])]
+
+    # Walk the string from X to QR's base, one resistor at each node.
+    node, left = collector, dict(string)
+    while left:
+        steps = [key for key, device in left.items() if node in device["nodes"][:2]]
+        if len(steps) != 1:
+            break
+        nodes = left.pop(steps[0])["nodes"][:2]
+        node = nodes[1] if nodes[0] == node else nodes[0]
+    if left or node != base:
+        problems.append(f"the Rb string does not run from {collector} to QR's base {base} through every Rb")
+    return problems
+
+
+def leaf_netlists():
+    for leaf in ("lna_gain", "lna_bias"):
+        assert (NETLIST / f"{leaf}.spice").is_file(), f"{leaf} not netlisted, run make netlist"
+    return (NETLIST / "lna_gain.spice").read_text(), (NETLIST / "lna_bias.spice").read_text()
+
+
+def nine_units():
+    text = (CASES / "replica_nine_units.spice").read_text()
+    return text, text
+
+
+def drop_last_rb(gain, bias):
+    """The string one Rb short, with its ends joined."""
+    last = max((key for key in subckt(bias, "lna_bias") if re.fullmatch(r"xrb\d+", key)), key=lambda key: int(key[3:]))
+    line = next(line for line in bias.splitlines() if line.lower().startswith(last + " "))
+    near, far = line.split()[1:3]
+    bias = bias.replace(line + "\n", "")
+    return gain, re.sub(rf"(?<=\s){re.escape(near)}(?=\s)", far, bias)
+
+
+def cut_rb2(gain, bias):
+    return gain, "\n".join(line for line in bias.splitlines() if not line.lower().startswith("xrb2 "))
+
+
+def rse_resized(step):
+    """Rse drawn for N + step units, its width scaled by N / (N + step)."""
+    def edit(gain, bias):
+        count = sum(1 for key in subckt(gain, "lna_gain") if re.fullmatch(r"xq1_\d+", key))
+        line = next(line for line in bias.splitlines() if line.lower().startswith("xrse "))
+        width = float(number(re.search(r"\bw=(\S+)", line).group(1))[0])
+        return gain, bias.replace(line, re.sub(r"\bw=\S+", f"w={width * count / (count + step):.4g}", line))
+    return edit
+
+
+def q1_added(gain, bias):
+    line = next(line for line in gain.splitlines() if line.lower().startswith("xq1_1 "))
+    return gain.replace(line, line + "\n" + line.replace("XQ1_1 ", "XQ1_99 ", 1)), bias
+
+
+def rb1_longer(gain, bias):
+    line = next(line for line in bias.splitlines() if line.lower().startswith("xrb1 "))
+    return gain, bias.replace(line, re.sub(r"\bl=(\S+)", lambda match: f"l={float(number(match.group(1))[0]) * 1.1:.4g}", line))
+
+
+EDITS = {
+    "drop_last_rb": (drop_last_rb, "Rb in the replica's string"),
+    "cut_rb2": (cut_rb2, "does not run from"),
+    "rse_for_one_more": (rse_resized(1), "Rse is"),
+    "rse_for_one_fewer": (rse_resized(-1), "Rse is"),
+    "q1_added": (q1_added, "Rb in the replica's string"),
+    "rb1_longer": (rb1_longer, "XRb1 differs from Rb"),
+}
+
+
+def test_replica_follows_the_gain_stage():
+    assert replica_problems(*leaf_netlists()) == []
+
+
+def test_replica_of_nine_units():
+    gain, bias = nine_units()
+    assert len([key for key in subckt(gain, "lna_gain") if key.startswith("xq1_")]) == 9
+    assert replica_problems(gain, bias) == []
+
+
+@pytest.mark.parametrize("source", [leaf_netlists, nine_units], ids=["netlists", "nine_units"])
+@pytest.mark.parametrize("edit, reason", EDITS.values(), ids=EDITS.keys())
+def test_replica_edit_fails(source, edit, reason):
+    gain, bias = source()
+    edited = edit(gain, bias)
+    assert edited != (gain, bias)
+    problems = replica_problems(*edited)
+    assert any(reason in problem for problem in problems), problems
+
+
+def test_rsil_known_answers():
+    rs = {"name": "XRs", "model": "rsil", "nodes": [], "values": {"w": "10.4e-6", "l": "0.5e-6", "m": "1", "b": "0"}}
+    rse = {"name": "XRse", "model": "rsil", "nodes": [], "values": {"w": "1.26e-6", "l": "0.5e-6", "m": "1", "b": "0"}}
+    assert rsil_ohms(rs) == pytest.approx(3.5 / 10.41 + 9 / 10.4)
+    assert rsil_ohms(rse) == pytest.approx(3.5 / 1.27 + 9 / 1.26)
+    assert rsil_ohms({**rs, "values": {**rs["values"], "m": "2"}}) == pytest.approx(rsil_ohms(rs) / 2)
+
+
+@pytest.mark.parametrize("change", [
+    ("XQ1_2 COLL BASE EMIT VSS npn13G2 Nx=1", "XQ1_2 COLL BASE EMIT VSS npn13G2 Nx=2"),
+    ("XQ1_2 COLL BASE EMIT VSS npn13G2 Nx=1", "XQ1_2 COLL BASE EMIT2 VSS npn13G2 Nx=1"),
+    ("XRs EMIT VSS VSS rsil w=10.4e-6 l=0.5e-6 m=1 b=0", "XRs EMIT VSS VSS rsil w=10.4e-6 l=0.5e-6 m=1 b=2"),
+    ("XRs EMIT VSS VSS rsil w=10.4e-6 l=0.5e-6 m=1 b=0", "XRs EMIT VSS VSS rsil w=10.4x l=0.5e-6 m=1 b=0"),
+    ("XRse QE VSS VSS rsil", "XRse QE VSS VSS rppd"),
+    (".subckt lna_bias X BASE VSS", ".subckt lna_biasing X BASE VSS"),
+])
+def test_garbled_replica_case_fails(change):
+    text = (CASES / "replica_nine_units.spice").read_text()
+    assert change[0] in text
+    text = text.replace(change[0], change[1])
+    with pytest.raises(ValueError):
+        replica_problems(text, text)

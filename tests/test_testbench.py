@@ -8,7 +8,7 @@ CASES = Path(__file__).parent / "cases"
 NAN = "The temperature limiting function received NaN."
 
 
-@pytest.mark.parametrize("case", ["nan_settled_op.log", "nan_zero_supply.log"])
+@pytest.mark.parametrize("case", ["nan_settled_op.log", "nan_zero_supply.log", "nan_wide_reset_op.log"])
 def test_recovered_nan_passes(case):
     assert fatal_lines((CASES / case).read_text()) == []
 
@@ -16,6 +16,11 @@ def test_recovered_nan_passes(case):
 @pytest.mark.parametrize("case", ["nan_sweep_op.log", "nan_zero_supply_not_zero.log"])
 def test_nan_elsewhere_fails(case):
     assert fatal_lines((CASES / case).read_text()) == [NAN]
+
+
+def test_nan_before_another_print_fails():
+    log = (CASES / "nan_wide_reset_op.log").read_text().replace("core_op_g0_c50 = ", "s21_point = ")
+    assert fatal_lines(log) == [NAN]
 
 
 def test_nan_without_recovery_fails():
@@ -34,16 +39,18 @@ def test_views_name_their_probes(tmp_path):
     from lna.testbench import inner, q1_units, replica, view_of
 
     schematic = tmp_path / "schematic.spice"
-    schematic.write_text(".subckt lna_gain RFIN BASE COLL LF_A LF_B VSS\nXQ1_1 COLL BASE EMIT VSS npn13G2 Nx=1\n.ends\n")
+    units = "".join(f"XQ1_{unit} COLL BASE EMIT VSS npn13G2 Nx=1\n" for unit in range(1, 10))
+    schematic.write_text(f".subckt lna_gain RFIN BASE COLL LF_A LF_B VSS\n{units}.ends\n")
     extracted = tmp_path / "extracted.spice"
     extracted.write_text(".subckt lna_core VDD VSS\nXgain_XQ1_1 COLL base xgain_emit_strap1 VSS npn13g2 nx=1\n.ends\n")
 
-    env = {"view": view_of(schematic)}
+    env = {"view": view_of(schematic), "netlist": schematic}
     assert env["view"] == "schematic"
-    assert q1_units(env)[7] == "@q.xdut.xcore.xgain.xq1_8.qnpn13g2"
+    assert len(q1_units(env)) == 9
+    assert q1_units(env)[8] == "@q.xdut.xcore.xgain.xq1_9.qnpn13g2"
     assert replica(env) == "@q.xdut.xcore.xbias.xqr.qnpn13g2[ic]"
 
-    env = {"view": view_of(extracted)}
+    env = {"view": view_of(extracted), "netlist": extracted}
     assert env["view"] == "extracted"
     assert q1_units(env)[0] == "@q.xdut.xcore.xgain_xq1_1.qnpn13g2"
     assert inner(env, "gain", "emit") == "xgain_emit"

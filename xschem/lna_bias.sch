@@ -94,10 +94,19 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {1.1 kohm each, 8.8 kohm in all. Eight copies of the Rb unit
-in series give 8 times Rb, so the base-current drops
+T {1.1 kohm each, 9.9 kohm in all. Nine copies of the Rb unit
+in series give N = 9 times Rb, so the base-current drops
 cancel and beta drops out} 300 -90 0 0 0.25 0.25 {}
-N 1310 -150 1400 -150 {}
+C {lab_pin.sym} 1310 -150 3 0 {name=l23 sig_type=std_logic lab=N8}
+C {sg13g2_pr/rppd.sym} 1340 -150 3 0 {name=Rb9
+w=1e-6
+l=4.0e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1370 -150 1400 -150 {}
 N 1400 -150 1560 -150 {}
 N 1560 -150 1560 0 {}
 N 1560 0 1680 0 {}
@@ -122,21 +131,21 @@ N 1720 -30 1720 -300 {}
 C {lab_pin.sym} 1720 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {One emitter at the core's current
 density, so the core runs at
-N = 8 times the replica current} 1840 -60 0 0 0.25 0.25 {}
+N = 9 times the replica current} 1840 -60 0 0 0.25 0.25 {}
 N 1720 30 1720 70 {}
 C {lab_pin.sym} 1720 70 0 0 {name=l5 sig_type=std_logic lab=QE}
 C {sg13g2_pr/rsil.sym} 1720 100 0 0 {name=Rse
-w=1.26e-6
-l=0.5e-6
+w=1.08e-6
+l=1.57e-6
 model=rsil
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 1720 130 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {9.9 ohm. With QR's 1.3 ohm of drawn strap
-and return it is 8 times the core's emitter
-side with its straps, so the emitter drops cancel} 1840 80 0 0 0.25 0.25 {}
+T {18.3 ohm, Rs's length at a ninth of its width
+and a little narrower for the core's straps, so
+the emitter drops of QR and Q1 cancel} 1840 80 0 0 0.25 0.25 {}
 T {DECOUPLING} 2000 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=Cdec
 model=cap_cmim
@@ -240,6 +249,12 @@ C=1f
 spiceprefix=X}
 C {lab_pin.sym} 3600 570 0 0 {name=l110 sig_type=std_logic lab=N7}
 C {lab_pin.sym} 3600 630 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3900 600 0 0 {name=Cwire_n8
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 3900 570 0 0 {name=l112 sig_type=std_logic lab=N8}
+C {lab_pin.sym} 3900 630 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {links between the Rb units} 2080 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=Cplate_cbx
 model=cparasitic

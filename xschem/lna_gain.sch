@@ -76,6 +76,17 @@ C {lab_pin.sym} 2220 0 2 0 {name=l1031 sig_type=std_logic lab=VSS}
 N 2220 -30 2220 -120 {}
 N 2220 30 2220 120 {}
 N 2180 0 2180 70 {}
+C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=Q1_9
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2420 0 2 0 {name=l1035 sig_type=std_logic lab=VSS}
+N 2420 -30 2420 -120 {}
+N 2420 30 2420 120 {}
+N 2380 0 2380 70 {}
+N 2220 -120 2420 -120 {}
+N 2220 120 2420 120 {}
+N 2180 70 2380 70 {}
 N 820 -120 1020 -120 {}
 N 820 120 1020 120 {}
 N 780 70 980 70 {}
@@ -97,26 +108,26 @@ N 1780 70 1980 70 {}
 N 2020 -120 2220 -120 {}
 N 2020 120 2220 120 {}
 N 1980 70 2180 70 {}
-T {Eight unit devices, in the order they are drawn.
+T {Nine unit devices, in the order they are drawn.
 The kit draws one emitter-area factor per instance,
-so eight units average it. 9 mA, 1.1 mA an emitter,
-fT within 7% of peak} 1300 -290 0 0 0.25 0.25 {}
-N 2220 120 2300 120 {}
-N 2300 120 2300 160 {}
-C {lab_pin.sym} 2300 120 2 0 {name=l5 sig_type=std_logic lab=EMIT}
-C {sg13g2_pr/rsil.sym} 2300 190 0 0 {name=Rs
-w=10.4e-6
-l=0.5e-6
+so nine units average it. 9 mA, 1.0 mA an emitter,
+fT 12% under its peak (make ft)} 1300 -290 0 0 0.25 0.25 {}
+N 2420 120 2500 120 {}
+N 2500 120 2500 160 {}
+C {lab_pin.sym} 2500 120 2 0 {name=l5 sig_type=std_logic lab=EMIT}
+C {sg13g2_pr/rsil.sym} 2500 190 0 0 {name=Rs
+w=10e-6
+l=1.57e-6
 model=rsil
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2300 220 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {1.20 ohm, mostly contact. The emitter straps and
-ground return add 0.17 ohm, drawn, and with RE 3.6
-and 1/gm about 3.7 ohm the emitter side comes near
-Rf (Rs + RE + 1/gm) = 50^2 at 9 mA} 2440 180 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2500 220 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {2.0 ohm, over half of it body. More of the
+emitter side in rsil than in RE (3.2 ohm), whose
+corners move 27%. With 1/gm about 3.4 ohm the
+emitter side meets Rf (Rs + RE + 1/gm) = 50^2} 2640 180 0 0 0.25 0.25 {}
 N 700 -270 700 -60 {}
 N 700 -60 700 70 {}
 N 700 70 700 220 {}
@@ -159,21 +170,21 @@ in band. Bottom plate on VSS} 840 350 0 0 0.25 0.25 {}
 T {FEEDBACK} 300 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 700 -300 2 0 {name=Rf
 w=2e-6
-l=1.97e-6
+l=2.25e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {294 ohm sets 13 dB at 4.5 GHz against the
-losses of Rst, Rb and L2. Rs stays positive} 840 -330 0 0 0.25 0.25 {}
+T {327 ohm sets 13 dB at 4.5 GHz against the
+losses of Rst, Rb, L2 and the lower Rlf} 840 -330 0 0 0.25 0.25 {}
 N 700 -330 700 -460 {}
 N 700 -460 900 -460 {}
 N 900 -460 1070 -460 {}
 N 900 -600 900 -460 {}
 C {sg13g2_pr/rppd.sym} 1100 -460 1 0 {name=Rlf
 w=2e-6
-l=1.6e-6
+l=0.8e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -185,10 +196,11 @@ N 2300 -460 2300 -330 {}
 N 1400 -600 1400 -460 {}
 T {Lf, off core} 1060 -580 0 0 0.25 0.25 {}
 T {WIDE-BAND DAMPING} 1500 -700 0 0 0.4 0.4 {}
-T {242 ohm across Lf. The spiral's substrate
+T {139 ohm across Lf. The spiral's substrate
 capacitance makes Lf a series resonator at
-15 to 20 GHz that turns the feedback positive.
-In band it adds about 25 ohm to Rf} 1500 -620 0 0 0.25 0.25 {}
+15 to 20 GHz that turns the feedback positive,
+and with the ground return the extracted core
+needs the lower value to hold K at 20 GHz} 1500 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 -300 0 0 {name=Cf
 model=cap_cmim
 w=40e-6

@@ -8,6 +8,7 @@ T {PORTS} -420 -220 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -120 0 0 {name=p2 lab=VSS}
 C {opin.sym} -400 -80 0 0 {name=p3 lab=IOUT}
+C {iopin.sym} -400 -40 0 0 {name=p4 lab=GP}
 T {PTAT CORE} -20 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 0 -120 0 0 {name=MPA
 l=2u
@@ -36,8 +37,8 @@ C {lab_pin.sym} 320 -120 2 0 {name=l8 sig_type=std_logic lab=NR}
 T {K = 8 copies of MPA,
 own well at NR} 280 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=R1
-w=1u
-l=53.4u
+w=0.965u
+l=60.1u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -46,9 +47,10 @@ m=1}
 C {lab_pin.sym} 600 -150 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -90 0 0 {name=l10 sig_type=std_logic lab=NR}
 T {Sets the centre, Irep goes
-as R^-1.07. 53.4 um puts the
-typical core at 9.8 mA at code 16,
-so both process ends trim inside} 580 -40 0 0 0.25 0.25 {}
+as R^-1.07. 60.1 by 0.965 um
+puts the typical part at code 14 with
+nine Q1 units, so both trim
+crossings keep two codes spare} 580 -40 0 0 0.25 0.25 {}
 T {NMOS CASCODE MIRROR} 980 -220 0 0 0.4 0.4 {}
 C {sg13_lv_nmos_junction.sym} 1000 -120 0 0 {name=MNBC
 l=1u

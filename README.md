@@ -4,41 +4,92 @@ A bias-trimmed 3.1 to 6 GHz low-noise amplifier in IHP SG13G2 for the receiver o
 impulse-radio UWB transceiver. It sits directly in front of the pulse detector (150 fF) and
 runs from 1.08 to 1.32 V over -20 to 85 C.
 
-The gain stage is one npn13G2 common emitter (eight unit devices, 9 mA) with shunt-series
-feedback. Its base voltage comes from a diode-connected replica fed by a 5-bit current DAC,
-which a PTAT reference feeds. A tester reads the supply current once at the reset code (16) at
-27 C and 1.2 V, and the production trim procedure picks the code that brings the core to
-9.0 mA.
+The gain stage is one npn13G2 common emitter (nine unit devices, 9 mA, 1.0 mA an emitter) with
+shunt-series feedback. Its base voltage comes from a diode-connected replica of one unit fed by
+a 5-bit current DAC, which a PTAT reference feeds. A tester reads the supply current once at the
+reset code (16) at 27 C and 1.2 V, and the production trim procedure picks the code that brings
+the core to 9.0 mA.
 
 ```
                  VDD ──┬── lna_decap (Cbyp, damped bulk decap)
                        └── L2 3.5 nH (lna_ind, off core) ─────────────┐ COLL
- RFIN ── Cin ──┬── BASE ── Q1 8 x npn13G2 Nx=1 ── COLL ── lna_out (Cout) ┴── RFOUT ── 50 ohm || 150 fF
-               │           E ── Rs 1.2 ohm + straps ── VSS   │    └── Rsnub 50 ohm ── Csnub 75 fF ── VSS
+ RFIN ── Cin ──┬── BASE ── Q1 9 x npn13G2 Nx=1 ── COLL ── lna_out (Cout) ┴── RFOUT ── 50 ohm || 150 fF
+               │           E ── Rs 2.0 ohm + straps ── VSS   │    └── Rsnub 50 ohm ── Csnub 75 fF ── VSS
                ├── Rst ── Cst ── VSS                          │
-               ├── Rf 290 ohm ── LF_B ── Lf 3 nH (off core) ── LF_A ── Cf ──┘
-               │                   └────── Rlf 242 ohm ───────┘
+               ├── Rf 327 ohm ── LF_B ── Lf 3 nH (off core) ── LF_A ── Cf ──┘
+               │                   └────── Rlf 139 ohm ───────┘
                └── Rb 1.1 kohm ── X ── Cdec ── VSS
-                                  X = QR npn13G2 Nx=1 as a diode, 8 Rs, 8 Rb
+                                  X = QR npn13G2 Nx=1 as a diode, 9 Rs, 9 Rb
  lna_iref (PTAT) ── lna_dac (42 + code units, sg13_lv PMOS) ── X      TRIM4..TRIM0
 ```
 
-The core (gain stage, replica, DAC, reference, output block and decap) is drawn by one Magic
-script from the kit's devices, and every locked row is judged on its extraction. The inductors
-stay outside it as lumped models with their substrate capacitance.
+The core (gain stage, replica, DAC, reference, output block and decap) is drawn by the Magic
+scripts under `layout/` from the kit's devices, one file a block, with the sizes of each variant
+in its own values file (`layout/values_lower.tcl`). The outline is 480.5 x 329.9 um (158,517
+um2). Every locked row is judged on its extraction. The inductors stay outside it as lumped
+models with their substrate capacitance.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
+### Ground and supply
+
+Every bench returns the IP's VSS through a ground model of 0.1 nH (with 0.02 ohm) to the ground
+of the 50 ohm source and load, with the detector's 150 fF on the chip side, and feeds VDD through
+a 1 nH, 0.2 ohm bond wire (`benches/fixture.inc`). The IP needs a ground of 0.1 nH or less: with
+0.2 nH K falls below 1 in band at the fast corners. With bond wires of about 1 nH, as the
+fixture's supply wire, that is ten or more VSS pads bonded in parallel (more where the wires
+couple), or a grounded paddle with down-bonds. One VDD pad with its 1 nH wire is enough.
+
 ## Results
 
-The extracted figures are from one whole `signoff run signoff/lna.toml` on the present design
-(extracted core with its emitter straps, `make layout-extract`). The schematic figures are from
-`make schematic-run` on the same design, whose core is the xschem leaves with their estimated
-wire and plate loads and without the drawn straps. Both are after the tester trim. The worst
-corner is the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold; rows with samples take
-10 fixed-seed mismatch samples at each. The tables are written by `make datasheet` from those
-runs, and `doc/datasheet.rst` has the same figures with the curves, the noise contributions and
-the recorded runs.
+The second-generation figures below are from one whole `signoff run` of `signoff/lna.toml` and of
+`signoff/lna_project.toml` on the present design (extracted core with its emitter straps, `make
+layout-extract`, in the fixture with its 0.1 nH ground return), after the tester trim. The worst
+corner is the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold; rows with samples take 10
+fixed-seed mismatch samples at each. `signoff/lna.toml` ends SIGNOFF PASS, with its three planted
+faults caught.
+
+| Figure | Limit | Extracted, tt | Extracted, all corners | Status |
+|---|---|---|---|---|
+| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.36 dB | 11.20 dB, slow_hot | met |
+| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -13.10 dB | -12.77 dB, fast_hot | met |
+| Rollett K, least from 100 MHz to 20 GHz, codes 0, 16, 31 and the trimmed code | >= 1 | 1.124 | 1.072, fast_hot | met |
+| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, same codes | <= 1 | 0.953 | 0.962, fast_cold | met |
+| S21 at 4.5 GHz after trim, under mismatch | >= 11.5, <= 14.5 dB | 13.00 dB | 11.76 to 14.26 dB over 50 values | met |
+| S21 at 4.5 GHz at the mid code, before trim | >= 11.5, <= 14.5 dB (stretch) | | 14.34 dB greatest, fast_cold | met (stretch) |
+| Supply current after trim, from a settled transient | <= 12.5 mA | 10.00 mA | | met |
+| Noise figure from .noise, greatest from 3.1 to 6 GHz, source at 290 K | <= 5 dB | 3.58 dB | 4.66 dB, slow_hot | met |
+| Noise figure from .noise at 3.1 GHz | <= 4 dB (stretch) | 3.27 dB | 4.29 dB, slow_hot | missed (stretch) |
+| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 12.97 dB | 11.93 dB, slow_hot | met |
+| Core current within 5% of final after the slower of 10 us and 1 ms supply ramps | <= 5 us | | 0.096 us, fast_cold | met |
+| Verilog-A model against transistors, \|S21\| difference at 4.5 GHz | <= 0.5 dB | | 0.137 dB, fast_cold | met |
+| Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | | -0.04 dBm, fast_cold | met (stretch) |
+| Trim register: Icarus bench failures, unknown outputs, route violations | 0 | 0, 0, 0 | | met |
+| Trim register: worst setup and hold slack, slow and fast, 5% derate | >= 0 ns | 9.97, 0.13 ns | | met |
+
+The project's own rows, from the whole run of `signoff/lna_project.toml` (SIGNOFF OPEN, every
+row that fails is in `signoff/pending`):
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Code picked by the production procedure, at five corners and both trim crossings | >= 2, <= 29 | 2 to 28 over 50 values | met |
+| Core current at the tester condition after trim, off 9.0 mA in steps of the code | >= -1, <= 1 | -1.21 to 0.61 over 50 values | missed, 2 outside |
+| fT at the trimmed current per emitter over the kit's peak, tt | >= 0.85 | 0.873 (303.6 of 347.4 GHz) | met |
+| Rollett K from 0.1 to 100 GHz, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 | >= 1 (margin 1.05) | 0.774, fast_cold | missed |
+| Rollett \|delta\| from 0.1 to 100 GHz, same sweep | <= 1 | 1.083, fast_cold | missed |
+| Output noise from 0.1 to 20 GHz over its 3.1 to 6 GHz part | <= 4 dB | 5.59 to 5.66 dB | missed |
+| Noise figure margin | <= 4.5 dB | 4.66 dB, slow_hot | missed |
+| S21 at 4.5 GHz margin, under mismatch | >= 12.0, <= 14.0 dB | 11.76 to 14.26 dB, 20 of 50 outside | missed |
+| S21 least margin | >= 11.5 dB | 11.20 dB, slow_hot | missed |
+| The rf rows at slow_highres_hot and fast_lowres_hot (the two trim crossings) | as the locked rows | all met | met |
+| Replica current loaded through the trim register against lna_rf at the same code | <= 0.5 % | 0.0001 % | met |
+
+The attempts on the missed rows are in `doc/attempts/`. The tables of the first generation
+follow. They are written by `make datasheet` from that generation's runs (eight units, ideal
+ground in the fixture) and have not been made again for the second generation, and neither has
+`doc/datasheet.rst` (listed in `signoff/pending`).
+
+### First generation
 
 <!-- results: written by make datasheet -->
 | Figure | Limit | Extracted, tt | Extracted, all corners | Schematic, all corners | Status | Bench |
@@ -72,12 +123,15 @@ corners), and `doc/extracted.rst` compares the two views.
 
 The project's own configuration, `signoff/lna_project.toml`, holds the rows that the
 specification does not lock: the trim code with two codes left at each end of 0..31, the core
-current at the tester condition after trim, K and delta from 0.1 to 100 GHz with the inductors'
-substrate capacitance at half, once and twice its estimate, and the trim load through the
-register. It also runs the rf rows at one more corner, slow_highres_hot (ss MOS, worst-case HBT
-and MIM, high rppd, 85 C, 1.08 V). That crossing is there because its reference runs lowest at
-the tester, so its parts trim to the top of the range and leave the DAC units the least headroom
-at high temperature and low supply. From one whole `signoff run signoff/lna_project.toml`:
+current at the tester condition after trim, fT against the kit's peak, K and delta from 0.1 to
+100 GHz with the ground at 0, 0.1 and 0.2 nH and the inductors' substrate capacitance at half,
+once and twice its estimate (the `wide` bench), the wide-band noise excess, the second
+generation's margin rows and the trim load through the register. It also runs the rf rows at the
+two trim crossings: slow_highres_hot (ss MOS, worst-case HBT and MIM, high rppd, 85 C, 1.08 V),
+whose parts trim to the top of the range and leave the DAC units the least headroom, and
+fast_lowres_hot (ff MOS, best-case HBT and MIM, low rppd, 85 C, 1.32 V), whose parts trim to the
+bottom. The first generation's rows of that configuration, from its own whole run (ideal ground,
+before the ground sweep and the new rows):
 
 <!-- project results: written by make datasheet -->
 | Row | Limit | Result | Status |
@@ -127,8 +181,13 @@ these limits.
 
 ### Bench times
 
-One run of each bench at tt on one thread, from the file times of its folder in the whole run of
-`signoff/lna.toml`.
+One run of each bench at tt on one thread, from the file times of its folder in the second
+generation's whole runs: rf 12.4 s, noise 5.6 s, pulse 37.0 s, startup 65.0 s, model 110.1 s,
+logic 0.1 s, flow 55.4 s, wide 21.5 s and ft 6.0 s. The whole `signoff run` of
+`signoff/lna.toml` took 11.1 minutes of wall time and 44 core-minutes on 8 cores,
+`signoff/lna_project.toml` 6.0 minutes and 38 core-minutes, and `signoff/lna_core.toml` about
+1 minute, so `make check` takes about 19 minutes here, over the 16 minutes planned. The table
+below is the first generation's, with the budgets of that plan.
 
 <!-- bench times: written by make datasheet -->
 | Bench | Time | Budget |
@@ -144,12 +203,23 @@ One run of each bench at tt on one thread, from the file times of its folder in 
 
 ## Use
 
-Set up and run the main job, the pulse bench at tt through the whole IP (kobuwb_lna, with the gate-level trim register):
+Set up and run the main job, the pulse bench at tt through the whole IP (kobuwb_lna, with the
+gate-level trim register):
 
     make sim
 
+It prints the pulse row (energy gain into the detector load, 12.97 dB at tt on the extracted
+core) and leaves its run folder under `build/sim/`. signoff's line reads "on the schematic"
+because the trim register is a gate-level netlist with no layout; the core in that run is the
+extraction.
+
+Run the quick tests (pytest on the trim procedure, the measurements and the benches' helpers,
+about 5 seconds once the netlists are built):
+
+    make test
+
 Run the tests and the whole sign-off of every configuration, then print the open items (this
-is what CI runs):
+is what CI runs, about 19 minutes on 8 cores):
 
     make check
 
@@ -168,13 +238,18 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists the six leaves to `build/netlist/` |
-| `make layout` | draws `build/layout/lna_core.gds` with `layout/lna_core.tcl` |
+| `make layout` | draws `build/layout/lna_core.gds` with `layout/lna_core.tcl`, its block files and `layout/values_lower.tcl` |
 | `make layout-extract` | extracts the core and puts back the emitter straps (`build/layout/lna_core.strapped.spice`) |
 | `make layout-picture` | rewrites `doc/lna_core_layout.png` |
 | `make trim-constants` | reruns the typical-corner simulation behind `trim/constants.json` |
 | `make stimulus` | rewrites the pulse source `benches/uwb_pulse.inc` |
 | `make code-sweep` | core and supply current at every code at tt, slow_hot and slow_highres_hot |
-| `make operating-point` | operating point at tt (code 16) and slow_cold (code 7) |
+| `make operating-point` | operating point at tt, slow_hot and slow_cold at each corner's trimmed code, with VCB and the input level that forward-biases Q1's collector-base junction |
+| `make ft` | fT of one npn13G2 unit against current at tt, and at the trimmed current per emitter |
+| `make mirror-error` | nominal mirror error at the trimmed code per view, and its drift at -20 and 85 C |
+| `make bond-sweep` | the rf bench at tt and fast_cold with the supply bond from 0.5 to 2 nH |
+| `make window-30` | S21 at 4.5 GHz over 30 fixed-seed samples at slow_hot and fast_cold |
+| `make host-lines` | rewrites `benches/host.inc`, the RST_N, SCK, SDI and LE drivers of the decks |
 | `make code-step` | a code step from 15 to 16 on lna_rf at tt and slow_cold |
 | `make supply-step` | a supply step from 1.08 to 1.32 V and back at tt, with a 4.5 GHz tone |
 | `make schematic-run` | the benches on the schematic at the five corners, for the tables above |
@@ -198,8 +273,8 @@ Other targets:
 | `synth/` | the Yosys script that maps lna_trim onto the kit's cells for the SPICE runs |
 | `flow/` | the OpenROAD flow script of lna_trim, its configuration and SDC |
 | `model/` | the Verilog-A model `lna.va` |
-| `layout/` | the Magic script of lna_core, its device, strap and picture helpers |
-| `benches/` | the pulse, startup and core decks, the generated pulse source, the Icarus testbench and DAC model of lna_trim, and the configurations of the schematic and crossing runs |
+| `layout/` | the Magic scripts of lna_core, one file a block, the values of each variant, and the device, strap, outline and picture helpers |
+| `benches/` | the fixture with its ground model, the host lines, the pulse, startup and core decks, the generated pulse source, the Icarus testbench and DAC model of lna_trim, and the configurations of the schematic and crossing runs |
 | `lna/` | the trim procedure, the measurements, the command benches and the step runs |
 | `trim/constants.json` | generated by `make trim-constants` |
 | `signoff/` | the configurations, the locked limits and the open items |
