@@ -368,9 +368,11 @@ ground return), unless a row names another run. Rows still open stand in ``signo
    * - G3
      - The window at 4.5 GHz kept 0.07 dB over 30 seeds.
      - serious
-     - The centre is 13.0 dB at tt, and the window reads 11.76 to 14.28 dB over 50 samples. The
-       spread comes from Rf's rppd corner, which more rsil does not take out, so the 12 to 14 dB
-       margin row stays open with three attempts.
+     - The centre is 13.0 dB at tt, and the window reads 11.76 to 14.26 dB over 50 samples. Over
+       30 seeds (``make window-30``) slow_hot reads 11.59 dB least (mean 11.83, sigma 0.08) and
+       fast_cold 14.31 dB greatest (mean 14.19, sigma 0.08), so the low edge still keeps only
+       0.09 dB. The spread comes from Rf's rppd corner, which more rsil does not take out, so the
+       12 to 14 dB margin row stays open with three attempts.
      - ``s21_4g5_trimmed``; ``s21_4g5_margin``; ``make window-30``.
    * - G4
      - The gain did not roll off above the band (noise excess 6.5 dB).
@@ -395,8 +397,10 @@ ground return), unless a row names another run. Rows still open stand in ``signo
    * - G7
      - S21 had a plateau near 1 GHz from the supply bond.
      - minor
-     - ``make bond-sweep`` runs 0.5 to 2 nH at tt and fast_cold and says where the plateau is.
-       L2's local return is not changed.
+     - ``make bond-sweep`` runs 0.5 to 2 nH at tt and fast_cold. The plateau is there from 1 nH
+       up and gone at 0.5 and 0.75 nH, and S11 in band moves by 0.9 dB over the sweep at tt
+       (-12.53 to -13.40 dB). L2's local return is not changed, so the plateau stays explained
+       rather than removed.
      - ``make bond-sweep``.
    * - G8
      - The mirror error compared medians of different samples in the two views.

@@ -100,7 +100,8 @@ window by about +0.5 and -0.6 dB whatever the emitter side holds.
 3. Rs at 3.6 ohm and Rf at 360 ohm: 11.62 to 13.89 dB, a spread of 2.27 dB.
 
 More rsil takes the HBT's re corners out but not Rf's, so the spread stays above the 2.0 dB that
-the row allows before mismatch. The row stays open.
+the row allows before mismatch. Over 30 seeds (``make window-30``, extracted core) the stage as
+built reads 11.59 to 11.96 dB at slow_hot and 13.91 to 14.31 dB at fast_cold. The row stays open.
 
 Least S21 margin (at least 11.5 dB from 3.1 to 6 GHz)
 -----------------------------------------------------
