@@ -186,7 +186,8 @@ generation's whole runs: rf 12.4 s, noise 5.6 s, pulse 37.0 s, startup 65.0 s, m
 logic 0.1 s, flow 55.4 s, wide 21.5 s and ft 6.0 s. The whole `signoff run` of
 `signoff/lna.toml` took 11.1 minutes of wall time and 44 core-minutes on 8 cores,
 `signoff/lna_project.toml` 6.0 minutes and 38 core-minutes, and `signoff/lna_core.toml` about
-1 minute, so `make check` takes about 19 minutes here, over the 16 minutes planned. The table
+1 minute. The last whole `.ci/run` on a clean clone, with the builds and the tests, took 20.8
+minutes of wall time and 83 core-minutes, over the 16 minutes planned. The table
 below is the first generation's, with the budgets of that plan.
 
 <!-- bench times: written by make datasheet -->
@@ -219,7 +220,7 @@ about 5 seconds once the netlists are built):
     make test
 
 Run the tests and the whole sign-off of every configuration, then print the open items (this
-is what CI runs, about 19 minutes on 8 cores):
+is what CI runs, about 21 minutes on 8 cores):
 
     make check
 
