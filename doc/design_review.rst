@@ -392,7 +392,7 @@ ground return), unless a row names another run. Rows still open stand in ``signo
        core outline was empty.
      - minor
      - The outline is 158,517 um2 (from 244,956 um2). The step check is not rerun for the second
-       generation (open).
+       generation yet.
      - core area in the README; ``make code-sweep``.
    * - G7
      - S21 had a plateau near 1 GHz from the supply bond.
@@ -443,5 +443,5 @@ ground return), unless a row names another run. Rows still open stand in ``signo
      - The per-run budgets did not bound CI.
      - moderate
      - The README gives the wall time and core-minutes of the last whole run. The per-run
-       budgets are not yet set from measured times (open).
+       budgets are not yet set from measured times.
      - README.

@@ -208,11 +208,14 @@ printed its NaN message. The other four corners ran. The edge is now a raised co
 Stability above 20 GHz with a real ground
 -----------------------------------------
 With the fixture's ground model (0.1 nH from the IP's VSS to the ground of the source and load),
-the first generation's least K from 0.1 to 100 GHz fell to 0.78 at fast_cold near 33 GHz, code
-31, twice the inductor capacitance, and to 0.80 at 22 GHz with 0.2 nH. The load and source
-currents return through the same inductance as the emitter. Damping at one node, stoppers and a
-collector capacitor did not lift it above 0.87 (``doc/attempts/second_generation.rst``). The
-locked row to 20 GHz holds, and the wide-band row stays open with its attempts.
+the first generation's least K from 0.1 to 100 GHz fell to 0.727 at fast_hot and its K to 20 GHz
+to 0.957 at fast_cold (extracted core, ``signoff sim`` of the wide and rf benches). On the
+nine-unit schematic the least K to 100 GHz was 0.795 at fast_cold near 33 GHz, code 31, twice
+the inductor capacitance, and 0.80 at 22 GHz with 0.2 nH (what-if copy, ``signoff sim``). The
+load and source currents return through the same inductance as the emitter. Damping at one
+node, stoppers and a collector capacitor did not lift it above 0.87
+(``doc/attempts/second_generation.rst``). The locked row to 20 GHz holds, and the wide-band row
+stays open with its attempts.
 
 Output ladder unstable through the ground return
 ------------------------------------------------

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from lna import measure
+from lna.rf_bench import SPARAMETERS
 from lna.testbench import (OP_AGREEMENT, RESET_CODE, WRDATA_SETUP, BenchError, core_units, corner, fixture, idle,
                            preamble, run, settle_control, tester_trim, values)
 
@@ -11,7 +12,6 @@ WIDE = (0.1e9, 100e9)
 STABILITY_CODES = (0, RESET_CODE, 31)
 GROUNDS = (0.0, 0.1e-9, 0.2e-9)  # H, the ground return between the chip's VSS and the board
 CAP_SCALES = (0.5, 1.0, 2.0)  # the inductors' substrate capacitance against its estimate
-SPARAMETERS = ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"]
 
 L2_CAP = "@c.xdut.xl2.ca[capacitance]"
 GROUND = "@lgnd[inductance]"
