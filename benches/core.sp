@@ -1,16 +1,12 @@
 * S21 of the drawn core at the reset code, with its inductors as lumped models off the core
 .include spice/lna_ind.spice
-
 .include benches/fixture.inc
+.param termination={ports}
 
 * CORE AT CODE 16 (TRIM4 HIGH) WITH L2 AND LF
 Xcore vdd vss rfin rfout vss vss vss vss vdd coll lf_a lf_b lna_core
 XL2 vdd coll vss lna_ind l=3.5n
 XLf lf_a lf_b vss lna_ind l=3n
-
-* 50 OHM PORTS
-V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .option method=gear reltol=1e-4
 .control

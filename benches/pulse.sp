@@ -3,24 +3,24 @@
 .include spice/lna_rf.spice
 .include spice/kobuwb_lna.spice
 .include benches/fixture.inc
+.param termination={driven}
 .include benches/host.inc
 .include benches/uwb_pulse.inc
 
 * IP AT THE RESET CODE
 Xdut vdd vss rfin rfout rst_n sck sdi le kobuwb_lna
 
-* 50 OHM SOURCE AND LOAD
+* PULSE INTO THE FIXTURE'S 50 OHM SOURCE
 Xsource src uwb_pulse
-Rsource src rfin 50
-Rload rfout 0 50
 
 .option method=gear reltol=1e-4
 .control
-save v(src) v(rfout)
+save v(src) v(rfout) v(vss)
 tran 10n 20.004u 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata pulse.dat v(src) v(rfout)
+let detector = v(rfout) - v(vss)
+wrdata pulse.dat v(src) detector
 .endc
 .end

@@ -3,12 +3,11 @@
 .include spice/lna_rf.spice
 .include spice/kobuwb_lna.spice
 .include benches/fixture.inc
+.param termination={terminated}
 .include benches/host.inc
 
-* IP AT THE RESET CODE, TERMINATED
+* IP AT THE RESET CODE
 Xdut vdd vss rfin rfout rst_n sck sdi le kobuwb_lna
-Rsource rfin 0 50
-Rload rfout 0 50
 
 * Bench-only kick that drags the reference's PMOS gate line down during the ramp, so the first run
 * shows the conducting state whatever the start-up branch does. The line is a net of lna_core, so
@@ -18,7 +17,7 @@ Ikick xdut.xrf.xcore.iref_gate 0 pwl(0 0 1u 20u 10u 20u 11u 0)
 .option method=gear reltol=1e-4
 .control
 save @l.xdut.xrf.xl2.l1[i] v(xdut.xrf.xcore.iref_gate)
-* core current, the eight Q1 collectors through L2
+* core current, the Q1 collectors through L2
 alias core_sum let core_ic = @l.xdut.xrf.xl2.l1[i]
 set wr_singlescale
 set wr_vecnames

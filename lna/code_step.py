@@ -34,15 +34,13 @@ def step_deck(env):
     return "\n".join([
         f"* code step from {FROM_CODE} to {TO_CODE} at {env['name']}",
         testbench.preamble(env),
-        testbench.fixture_text(),
+        testbench.fixture_lines("terminated"),
         f"""
 * TRIM PINS, {EDGE * 1e12:g} PS EDGES
 {sources}
 
-* AMPLIFIER, TERMINATED
+* AMPLIFIER, TERMINATED BY THE FIXTURE
 Xdut vdd vss rfin rfout trim0 trim1 trim2 trim3 trim4 lna_rf
-Rsource rfin 0 50
-Rload rfout 0 50
 """,
         ".control",
         f"save v(vdd) {GATE_LINE} {' '.join(testbench.core_units(env))}",

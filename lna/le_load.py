@@ -132,22 +132,21 @@ def deck(env):
         testbench.preamble(env),
         f".include {logic_include(env['dir'])}",
         f".include {load_bench.TOP}",
-        testbench.fixture_text(),
+        testbench.fixture_lines("driven"),
         f"""
 * HOST LINES: CODE {FROM_CODE} WHILE IDLE, CODE {TO_CODE} UNDER THE TONE
 {host}
 
-* {SOURCE_DBM:g} DBM TONE THROUGH 50 OHM
+* {SOURCE_DBM:g} DBM TONE THROUGH THE FIXTURE'S 50 OHM
 Vtone src 0 sin(0 {amplitude:.6e} {TONE:g} {TONE_START:.9e})
-Rsource src rfin {SOURCE_OHMS:g}
 Xdut vdd vss rfin rfout rst_n sck sdi le kobuwb_lna
-Rload rfout 0 50
 """,
         ".control",
-        "save v(src) v(rfout)",
+        "save v(src) v(rfout) v(vss)",
         f"tran 10n {END:.9e} 0",
         *testbench.WRDATA_SETUP,
-        "wrdata le_load.dat v(src) v(rfout)",
+        "let detector = v(rfout) - v(vss)",
+        "wrdata le_load.dat v(src) detector",
         ".endc",
         ".end",
     ])
@@ -161,11 +160,11 @@ def main(argv=None):
     env = testbench.standalone_corner(ROOT / "build" / "le_load" / arguments.corner, arguments.corner)
     testbench.run(deck(env), env["dir"], "le_load")
     try:
-        data = measure.read_wrdata(env["dir"] / "le_load.dat", ["time", "v(src)", "v(rfout)"])
+        data = measure.read_wrdata(env["dir"] / "le_load.dat", ["time", "v(src)", "detector"])
     except ValueError as error:
         raise BenchError(str(error)) from error
 
-    times, output = tone_amplitude(data["time"], data["v(rfout)"], TONE, TONE_SETTLED, END)
+    times, output = tone_amplitude(data["time"], data["detector"], TONE, TONE_SETTLED, END)
     _, source = tone_amplitude(data["time"], data["v(src)"], TONE, TONE_SETTLED, END)
     latch = latch_time(LOAD)
     figures = disturbance(times, output, LOAD, latch)

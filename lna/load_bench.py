@@ -166,15 +166,13 @@ def logic_deck(env):
         f"* codes {', '.join(map(str, CODES))} loaded through the trim register at {env['name']}",
         testbench.preamble(env),
         f".include {TOP}",
-        testbench.fixture_text(),
+        testbench.fixture_lines("terminated"),
         f"""
 * HOST LINES
 {host_lines([(code, start) for code, start, _ in schedule()])}
 
-* IP, TERMINATED
+* IP, TERMINATED BY THE FIXTURE
 Xdut vdd vss rfin rfout rst_n sck sdi le kobuwb_lna
-Rsource rfin 0 50
-Rload rfout 0 50
 """,
         ".control",
         f"save {probe}",

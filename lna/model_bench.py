@@ -7,8 +7,9 @@ import sys
 import numpy as np
 
 from lna import measure, model_fit
-from lna.testbench import (CORE, ROOT, WRDATA_SETUP, BenchError, core_sum, core_units, corner, fixture, idle,
-                           preamble, run, settle_control, standalone_corner, tester_trim, values)
+from lna.testbench import (CORE, ROOT, WRDATA_SETUP, BenchError, core_sum, core_units, corner, fixture,
+                           fixture_lines, fixture_sections, idle, preamble, run, settle_control, standalone_corner,
+                           tester_trim, values)
 
 CENTRE = 4.5e9
 COMPARED = (0, 16, 31)  # with the trimmed code
@@ -38,19 +39,13 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # FIXTURE PIECES
-# The model runs take the ports and the detector load from the transistor fixture itself. The
-# model is fitted to transistor runs through the ground model, so it stands for the IP with its
-# ground, and the chip-side node vss is the model's own ground 0.
-
-def fixture_lines(names):
-    lines = [line for line in fixture(0).splitlines() if line.split()[:1] and line.split()[0] in names]
-    if len(lines) != len(names):
-        raise BenchError(f"the fixture has no {', '.join(names)}")
-    return [" ".join("0" if word == "vss" else word for word in line.split()) for line in lines]
-
+# The model runs in the transistors' own fixture, ground model and detector load included.
 
 def detector_farads():
-    (line,) = fixture_lines(["Cdet"])
+    lines = [line for line in fixture_sections()["board"].splitlines() if line.split()[:1] == ["Cdet"]]
+    if len(lines) != 1:
+        raise BenchError("the fixture's board holds no single Cdet")
+    (line,) = lines
     match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnum]?)", line.split()[3], re.IGNORECASE)
     if not match:
         raise BenchError(f"cannot read the detector capacitance in {line!r}")
@@ -60,21 +55,23 @@ def detector_farads():
 # The transistor decks start their tones at zero and alter them after settling, since the 20 us
 # settling transient would otherwise follow every cycle of a 4.5 GHz tone.
 def tone_source():
-    return [f"Vs src 0 dc 0 ac 1 sin(0 0 {CENTRE:g})", f"Rsrc src rfin {SOURCE_OHMS:g}",
-            f"Rload rfout 0 {SOURCE_OHMS:g}"]
+    return [f"Vs src 0 dc 0 ac 1 sin(0 0 {CENTRE:g})"]
 
 
 def two_tone_source(amplitude=0.0):
     return [f"Vtone1 src mid dc 0 ac 1 sin(0 {amplitude:.9g} {TWO_TONE[0]:g})",
-            f"Vtone2 mid 0 dc 0 sin(0 {amplitude:.9g} {TWO_TONE[1]:g})",
-            f"Rsrc src rfin {SOURCE_OHMS:g}", f"Rload rfout 0 {SOURCE_OHMS:g}"]
+            f"Vtone2 mid 0 dc 0 sin(0 {amplitude:.9g} {TWO_TONE[1]:g})"]
+
+
+# The detector's input, which returns on the chip's VSS
+DETECTOR = ["let detector = v(rfout) - v(vss)"]
 
 
 def from_settled(env):
     """Control lines that start a transient from the settled bias."""
     # The supply holds its settled value from the start, or each run would ramp it from 0 V again.
     return ["delete all", f"alter @vsup[pwl] = [ 0 {env['vdd']:g} 1 {env['vdd']:g} ]",
-            f"save v(rfout) {' '.join(core_units(env))}"]
+            f"save v(rfout) v(vss) {' '.join(core_units(env))}"]
 
 
 def check_start(log, names, core, code):
@@ -115,17 +112,17 @@ def large_signal(env, code):
     tones = []
     for label, amplitude in zip(("low", "high"), amplitudes):
         tones += [f"alter @vs[sin] = [ 0 {amplitude:.9g} {CENTRE:g} ]", f"tran 2p {TONE_STOP:g}",
-                  *start_current(env, label), f"wrdata tone_{code}_{label}.dat v(rfout)"]
+                  *start_current(env, label), *DETECTOR, f"wrdata tone_{code}_{label}.dat detector"]
     deck = "\n".join([
         f"* noise and large signal at code {code}",
         preamble(env),
-        fixture(code, ports=False),
+        fixture(code, "driven"),
         *tone_source(),
         ".control",
         settle_control(env),
         "delete all",
         *WRDATA_SETUP,
-        f"noise v(rfout) Vs lin 30 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1",
+        f"noise v(rfout,vss) Vs lin 30 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1",
         "setplot noise1",
         "set filetype=ascii",
         f"write noise_{code}.raw",
@@ -140,16 +137,16 @@ def large_signal(env, code):
 
     gains = []
     for label, amplitude in zip(("low", "high"), amplitudes):
-        data = measure.read_wrdata(env["dir"] / f"tone_{code}_{label}.dat", ["v(rfout)"])
-        output = model_fit.tone(data["time"], data["v(rfout)"], CENTRE, TONE_START, TONE_STOP)
+        data = measure.read_wrdata(env["dir"] / f"tone_{code}_{label}.dat", ["detector"])
+        output = model_fit.tone(data["time"], data["detector"], CENTRE, TONE_START, TONE_STOP)
         gains.append(abs(output) / (amplitude / 2))
     ratio = model_fit.cubic_ratio(amplitudes[0] / 2, gains[0], amplitudes[1] / 2, gains[1])
 
     freq, devices, total = measure.read_noise_contributions(env["dir"] / f"noise_{code}.raw")
-    for name in ("rsrc", "rload"):
+    for name in ("rsource", "rload"):
         if name not in devices:
             raise BenchError(f"code {code}: no noise contribution of {name}")
-    nf = measure.noise_figure_db(total, devices["rsrc"], devices["rload"], env["temp"] + 273.15)
+    nf = measure.noise_figure_db(total, devices["rsource"], devices["rload"], env["temp"] + 273.15)
     return core, ratio, model_fit.input_noise(10 ** (nf / 10), source_ohms=SOURCE_OHMS)
 
 
@@ -158,7 +155,7 @@ def transistor_two_tone(env, code, level_dbm):
     deck = "\n".join([
         f"* two tones at code {code}",
         preamble(env),
-        fixture(code, ports=False),
+        fixture(code, "driven"),
         *two_tone_source(),
         ".control",
         settle_control(env),
@@ -168,14 +165,15 @@ def transistor_two_tone(env, code, level_dbm):
         f"alter @vtone2[sin] = [ 0 {amplitude:.9g} {TWO_TONE[1]:g} ]",
         f"tran 1p {TWO_TONE_WINDOW[1]:g} 0 1p",
         *start_current(env, "two_tone"),
-        "wrdata two_tone.dat v(rfout)",
+        *DETECTOR,
+        "wrdata two_tone.dat detector",
         ".endc",
         ".end",
     ])
     log = run(deck, env["dir"], "two_tone")
     check_start(log, ["core_start_two_tone"], idle(log)["core"], code)
-    data = measure.read_wrdata(env["dir"] / "two_tone.dat", ["v(rfout)"])
-    iip3, _ = model_fit.two_tone_iip3(data["time"], data["v(rfout)"], *TWO_TONE, level_dbm, *TWO_TONE_WINDOW)
+    data = measure.read_wrdata(env["dir"] / "two_tone.dat", ["detector"])
+    iip3, _ = model_fit.two_tone_iip3(data["time"], data["detector"], *TWO_TONE, level_dbm, *TWO_TONE_WINDOW)
     return iip3
 
 
@@ -201,13 +199,14 @@ def compile_model(env):
 
 
 def model_deck(env, title, circuit, control):
-    return "\n".join([f"* {title}", ".include lna_cards.spice", f".temp {env['temp']:g}", *circuit, ".control",
+    return "\n".join([f"* {title}", ".include lna_cards.spice", f".temp {env['temp']:g}", f".param vdd={env['vdd']:g}",
+                      *circuit, ".control",
                       "pre_osdi lna.osdi", *WRDATA_SETUP, *control,
                       ".endc", ".end"])
 
 
 def model_s21(env, code):
-    circuit = [f"Nlna rfin rfout 0 lna_code{code}", *fixture_lines(["Cdet", "V1", "V2"])]
+    circuit = [fixture_lines("ports"), f"Nlna rfin rfout vss lna_code{code}"]
     run(model_deck(env, f"model S-parameters at code {code}", circuit,
                    [SWEEP, f"wrdata model_sparam_{code}.dat S_2_1"]), env["dir"], f"model_code_{code}")
     data = measure.read_wrdata(env["dir"] / f"model_sparam_{code}.dat", ["S_2_1"])
@@ -216,16 +215,16 @@ def model_s21(env, code):
 
 def model_two_tone(env, code, level_dbm):
     amplitude = 2 * model_fit.dbm_amplitude(level_dbm, SOURCE_OHMS)
-    circuit = [*two_tone_source(amplitude), f"Nlna rfin rfout 0 lna_code{code}", *fixture_lines(["Cdet"])]
-    control = [f"tran 1p {TWO_TONE_WINDOW[1]:g} 0 1p", "wrdata model_two_tone.dat v(rfout)",
-               f"noise v(rfout) Vtone1 lin 3 {CENTRE - 0.5e9:g} {CENTRE + 0.5e9:g} 1", "setplot noise1",
+    circuit = [fixture_lines("driven"), *two_tone_source(amplitude), f"Nlna rfin rfout vss lna_code{code}"]
+    control = [f"tran 1p {TWO_TONE_WINDOW[1]:g} 0 1p", *DETECTOR, "wrdata model_two_tone.dat detector",
+               f"noise v(rfout,vss) Vtone1 lin 3 {CENTRE - 0.5e9:g} {CENTRE + 0.5e9:g} 1", "setplot noise1",
                "set filetype=ascii", "write model_noise.raw"]
     run(model_deck(env, f"model two-tone and noise at code {code}", circuit, control), env["dir"], "model_two_tone")
 
-    data = measure.read_wrdata(env["dir"] / "model_two_tone.dat", ["v(rfout)"])
-    iip3, _ = model_fit.two_tone_iip3(data["time"], data["v(rfout)"], *TWO_TONE, level_dbm, *TWO_TONE_WINDOW)
+    data = measure.read_wrdata(env["dir"] / "model_two_tone.dat", ["detector"])
+    iip3, _ = model_fit.two_tone_iip3(data["time"], data["detector"], *TWO_TONE, level_dbm, *TWO_TONE_WINDOW)
     freq, devices, total = measure.read_noise_contributions(env["dir"] / "model_noise.raw")
-    nf = measure.noise_figure_db(total, devices["rsrc"], devices["rload"], env["temp"] + 273.15)
+    nf = measure.noise_figure_db(total, devices["rsource"], devices["rload"], env["temp"] + 273.15)
     return iip3, measure.at(freq, nf, CENTRE)
 
 

@@ -6,16 +6,14 @@ from lna import measure
 from lna.testbench import BenchError, corner, fixture, idle, preamble, run, settle_control, tester_trim
 
 T0 = 290.0
-SOURCE_OHMS = 50.0
 BAND = (3.1e9, 6.0e9)
 WIDE = (0.1e9, 20e9)  # what the detector integrates
 
 
 def source(corner_temp):
-    """50 ohm source held at 290 K by dtemp (an instance temp= on a resistor is off by 300 K in ngspice 45)."""
+    """The fixture's 50 ohm source held at 290 K by dtemp (an instance temp= on a resistor is off by 300 K in ngspice 45)."""
     return f"""Vs src 0 dc 0 ac 1
-Rsrc src rfin {SOURCE_OHMS:g} dtemp={T0 - 273.15 - corner_temp:.3f}
-Rload rfout 0 50
+.param source_dtemp={T0 - 273.15 - corner_temp:.3f}
 """
 
 
@@ -28,16 +26,16 @@ def main():
     deck = "\n".join([
         f"* noise at code {result.code}",
         preamble(env),
-        fixture(result.code, ports=False),
+        fixture(result.code, "driven"),
         source(env["temp"]),
         ".control",
         settle_control(env),
         "delete all",
-        "noise v(rfout) Vs lin 30 3.1g 6g 1",
+        "noise v(rfout,vss) Vs lin 30 3.1g 6g 1",
         "setplot noise1",
         "set filetype=ascii",
         "write noise.raw",
-        f"noise v(rfout) Vs lin 200 {WIDE[0]:g} {WIDE[1]:g} 1",
+        f"noise v(rfout,vss) Vs lin 200 {WIDE[0]:g} {WIDE[1]:g} 1",
         "setplot noise3",
         "write noise_wide.raw",
         ".endc",
@@ -46,16 +44,16 @@ def main():
     log = run(deck, env["dir"], "noise")
     currents = idle(log)
     freq, devices, total = measure.read_noise_contributions(env["dir"] / "noise.raw")
-    for name in ("rsrc", "rload"):
+    for name in ("rsource", "rload"):
         if name not in devices:
             raise BenchError(f"no noise contribution of {name} in noise.raw")
-    nf = measure.noise_figure_db(total, devices["rsrc"], devices["rload"], T0)
+    nf = measure.noise_figure_db(total, devices["rsource"], devices["rload"], T0)
 
     # Per-device tables at the band edges, shares of the amplifier's own noise
     table = ["frequency_hz,device,share_of_added_noise"]
     for edge in BAND:
         index = int(np.argmin(np.abs(freq - edge)))
-        own = {name: psd[index] for name, psd in devices.items() if name not in ("rsrc", "rload")}
+        own = {name: psd[index] for name, psd in devices.items() if name not in ("rsource", "rload")}
         rows = measure.noise_table(own, sum(own.values()))
         table += [f"{freq[index]:.6g},{name},{share:.5f}" for name, share in rows]
     (env["dir"] / "noise_table.csv").write_text("\n".join(table) + "\n")

@@ -54,21 +54,19 @@ def operating_point(corner, code, view):
     deck = "\n".join([
         f"* operating point at {corner}, code {code}",
         testbench.preamble(env),
-        testbench.fixture(code, ports=False),
-        "Vsource source 0 dc 0 ac 1",
-        f"Rsource source rfin {SOURCE_OHMS:g}",
-        f"Rload rfout 0 {SOURCE_OHMS:g}",
+        testbench.fixture(code, "driven"),
+        "Vsource src 0 dc 0 ac 1",
         f"XRcopy rcopy 0 0 {model} w={width} l={length} m=1 b=0",
         f"Vrcopy rcopy 0 dc 1 pwl(0 0 {RAMP} 1)",
         ".control",
         testbench.settle_control(env, nodes, saves=[f"{unit}[{name}]" for unit in probes for name in ("gm", "ie")]
-                                 + ["i(vrcopy)", "v(source)"]),
+                                 + ["i(vrcopy)", "v(src)"]),
         "let gm = " + " + ".join(f"{unit}[gm]" for unit in probes),
         "let ie = -(" + " + ".join(f"{unit}[ie]" for unit in probes) + ")",
         "let rf = -1/i(vrcopy)",
         "print gm ie rf",
         f"ac lin 1 {CENTRE:g} {CENTRE:g}",
-        "let coll_gain = mag(v(xdut.coll) / v(source))",  # from the source EMF
+        "let coll_gain = mag(v(xdut.coll) / v(src))",  # from the source EMF
         "print coll_gain",
         ".endc",
         ".end",

@@ -15,15 +15,15 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR unset")
-    data = measure.read_wrdata(Path(folder) / "pulse.dat", ["time", "v(src)", "v(rfout)"])
+    data = measure.read_wrdata(Path(folder) / "pulse.dat", ["time", "v(src)", "detector"])
     t = data["time"]
     window = t >= START
     if np.count_nonzero(window) < 100:
         raise ValueError(f"only {np.count_nonzero(window)} samples in the pulse record")
 
     # Remove what is left of the power-up settling at the output.
-    baseline = np.interp(START, t, data["v(rfout)"])
-    out = data["v(rfout)"][window] - baseline
+    baseline = np.interp(START, t, data["detector"])
+    out = data["detector"][window] - baseline
     gain = measure.energy_gain_db(t[window], data["v(src)"][window], SOURCE_OHMS, out, LOAD_OHMS)
     print(f"gain_db = {gain:.4f}")
     print(f"baseline_mv = {baseline * 1e3:.4f}")

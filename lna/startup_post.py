@@ -4,7 +4,7 @@ from pathlib import Path
 
 from lna import measure
 
-CURRENT = "core_ic"  # sum of the eight Q1 units
+CURRENT = "core_ic"  # sum of the Q1 units
 RAMPS = (("ramp_10us.dat", 10e-6), ("ramp_1ms.dat", 1e-3))
 TOLERANCE = 0.05
 

@@ -65,21 +65,20 @@ def write_tone(path):
 def step_deck(env, tone):
     supply = [(0, 0), (testbench.RAMP, LOW), (UP, LOW), (UP + EDGE, HIGH), (DOWN, HIGH), (DOWN + EDGE, LOW)]
     if tone:
-        source = "* 4.5 GHZ BURSTS THROUGH 50 OHM\n.include tone.inc\nRsource src rfin 50"
-        saves, name = "v(src) v(rfout)", "supply_tone"
+        termination, source = "driven", "* 4.5 GHZ BURSTS\n.include tone.inc"
+        saves, outputs, name = "v(src) v(rfout) v(vss)", ["let detector = v(rfout) - v(vss)"], "supply_tone"
     else:
-        source = "* TERMINATED\nRsource rfin 0 50"
-        saves, name = "", "supply_step"
+        termination, source = "terminated", ""
+        saves, outputs, name = "", [], "supply_step"
     return "\n".join([
         f"* supply step {LOW:g} to {HIGH:g} V and back at {env['name']}",
         testbench.preamble(env, vdd=LOW),
-        testbench.fixture_text(),
+        testbench.fixture_lines(termination),
         f"""
 * AMPLIFIER AT CODE {CODE}
 Xdut vdd vss rfin rfout {testbench.trim_pins(CODE)} lna_rf
 
 {source}
-Rload rfout 0 50
 """,
         ".control",
         f"alter @vsup[pwl] = [ {' '.join(f'{time:.12e} {level:g}' for time, level in supply)} ]",
@@ -87,7 +86,8 @@ Rload rfout 0 50
         f"tran 10n {END:.12e} 0",
         testbench.core_sum(env),
         *testbench.WRDATA_SETUP,
-        f"wrdata {name}.dat {testbench.CORE} {saves}",
+        *outputs,
+        f"wrdata {name}.dat {testbench.CORE} {'v(src) detector' if tone else ''}",
         ".endc",
         ".end",
     ])
@@ -141,7 +141,7 @@ def main(argv=None):
     testbench.run(step_deck(env, tone=True), env["dir"], "supply_tone")
     try:
         data = measure.read_wrdata(env["dir"] / "supply_step.dat", ["time", testbench.CORE])
-        toned = measure.read_wrdata(env["dir"] / "supply_tone.dat", ["time", "v(src)", "v(rfout)"])
+        toned = measure.read_wrdata(env["dir"] / "supply_tone.dat", ["time", "v(src)", "detector"])
     except ValueError as error:
         raise BenchError(str(error)) from error
     t, core = data["time"], data[testbench.CORE]
@@ -154,7 +154,7 @@ def main(argv=None):
     _, down_dip, down_recovery = edge_figures(t, core, DOWN, END, back)
 
     # TONE
-    gains = np.array([tone_gain(toned["time"], toned["v(src)"], toned["v(rfout)"], start) for start in burst_starts()])
+    gains = np.array([tone_gain(toned["time"], toned["v(src)"], toned["detector"], start) for start in burst_starts()])
     gains = gains.reshape(2, len(burst_offsets()))
     reference = np.mean(gains[0, :len(REFERENCES)])
     settled_high = np.mean(gains[1, :len(REFERENCES)])

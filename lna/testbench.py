@@ -185,25 +185,57 @@ def trim_pins(code):
     return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(5))
 
 
-def fixture(code, ports=True):
-    """The shared fixture with lna_rf at a static code, and the S-parameter ports if asked."""
-    text = fixture_text() + f"""
+TERMINATIONS = ("ports", "terminated", "driven", "package")
+BRANCH = re.compile(r"^\.(if|elseif|else|endif)\b\s*(?:\(\s*termination\s*==\s*(\w+)\s*\))?\s*$", re.IGNORECASE)
+
+
+def fixture_sections(text=None):
+    """The fixture by part: the board (every line outside the terminations) and each termination's lines."""
+    found, current = {"board": []}, "board"
+    for line in (fixture_text() if text is None else text).splitlines():
+        match = BRANCH.match(line.strip())
+        if not match:
+            found[current].append(line)
+            continue
+        keyword, name = match.group(1).lower(), (match.group(2) or "").lower()
+        if keyword in ("if", "elseif"):
+            if not name or (keyword == "if") != (current == "board"):
+                raise BenchError(f"unparsed fixture line {line.strip()!r}")
+            if name in found:
+                raise BenchError(f"fixture termination {name} written twice")
+            found[name], current = [], name
+        elif keyword == "endif" and current != "board":
+            current = "board"
+        else:
+            raise BenchError(f"unparsed fixture line {line.strip()!r}")
+    if current != "board":
+        raise BenchError("the fixture's terminations have no .endif")
+    for name in ("board",) + TERMINATIONS:
+        if name not in found:
+            raise BenchError(f"the fixture has no termination {name}")
+    return {name: "\n".join(lines) for name, lines in found.items()}
+
+
+def fixture_lines(termination):
+    """Lines that bring in the shared fixture with one of its terminations."""
+    if termination not in TERMINATIONS:
+        raise BenchError(f"no termination {termination!r} in the fixture")
+    fixture_sections()
+    return f".param termination={{{termination}}}\n.include {FIXTURE}\n"
+
+
+def fixture(code, termination="ports"):
+    """The shared fixture with lna_rf at a static code."""
+    return fixture_lines(termination) + f"""
 * AMPLIFIER AT CODE {code}
 Xdut vdd vss rfin rfout {trim_pins(code)} lna_rf
 """
-    if ports:
-        text += """
-* PORTS, RETURNED TO THE SOURCE AND LOAD GROUND
-V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-"""
-    return text
 
 
 # PROBES
 # The extraction is flat, so a leaf's device or net x1/n of the schematic is x1_n there.
 
-CORE = "core_ic"  # the eight Q1 collector currents summed
+CORE = "core_ic"  # the Q1 collector currents summed
 
 # wrdata with one scale column, vector names and full precision
 WRDATA_SETUP = ("set wr_singlescale", "set wr_vecnames", "option numdgt=9")
@@ -387,9 +419,7 @@ def terminated_currents(env, code, name):
     deck = "\n".join([
         f"* settled currents at code {code}",
         preamble(env),
-        fixture(code, ports=False),
-        "Rsource rfin 0 50",
-        "Rload rfout 0 50",
+        fixture(code, "terminated"),
         ".control",
         settle_control(env),
         ".endc",
