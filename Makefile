@@ -161,12 +161,15 @@ $(LAYOUT_DIR)/lna_core.gds: $(LAYOUT_SCRIPTS) layout/values_lower.tcl
 	test -s $@
 
 # The simulated core: signoff's own extraction with the emitter straps and ground returns put back.
+# It fails where a net of the extraction reaches no device (floating metal); a resistor's body,
+# which Magic extracts as a net of its own, is known by its PolyRes in the GDS.
 layout-extract: $(LAYOUT_DIR)/lna_core.strapped.spice
 
 $(LAYOUT_DIR)/lna_core.straps: $(LAYOUT_DIR)/lna_core.gds
 
-$(LAYOUT_DIR)/lna_core.strapped.spice: $(LAYOUT_DIR)/lna_core.gds $(LAYOUT_DIR)/lna_core.straps layout/straps.py $(NETLIST_DIR)/lna_core.spice
+$(LAYOUT_DIR)/lna_core.strapped.spice: $(LAYOUT_DIR)/lna_core.gds $(LAYOUT_DIR)/lna_core.straps layout/straps.py layout/floating.py $(NETLIST_DIR)/lna_core.spice
 	signoff extract signoff/lna_core.toml lna_core -D strapped= --to $(LAYOUT_DIR)/extracted
+	$(PYTHON_EXE) layout/floating.py $(LAYOUT_DIR)/extracted/lna_core.spice $(LAYOUT_DIR)/lna_core.gds
 	$(PYTHON_EXE) layout/straps.py $(LAYOUT_DIR)/extracted/lna_core.spice $(LAYOUT_DIR)/lna_core.straps $@
 
 doc/lna_core_layout.png: $(LAYOUT_DIR)/lna_core.gds layout/picture.py
