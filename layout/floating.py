@@ -178,7 +178,8 @@ def main(argv):
     except (OSError, FloatingError) as error:
         sys.exit(f"floating.py: {error}")
     if floating:
-        print(f"floating.py: {len(floating)} nets of {argv[0]} reach no device:")
+        count = f"1 net of {argv[0]} reaches" if len(floating) == 1 else f"{len(floating)} nets of {argv[0]} reach"
+        print(f"floating.py: {count} no device:")
         for net, caps in floating:
             print("  " + describe(net, caps))
         sys.exit(1)
