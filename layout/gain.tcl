@@ -34,7 +34,6 @@ set vss_bus {-25.0 -18.0}
 set base_left -17.0
 set base_right [expr {$row_end + 8.0}]
 set vss_right [expr {$row_end + 10.0}]
-set trunk_x [expr {$row_end + 26.0}]                       ;# X on Metal4, up to the DAC
 set pad_top -13.3
 set pad_bottom -21.0
 lassign $rs_wl rs_w rs_l
@@ -48,10 +47,12 @@ set rp_y [expr {min(-16.5, -14.53 - $rf_l)}]
 set rst_y [expr {min(-16.5, -14.53 - $rst_l)}]
 set rf_x -9.0
 set rst_x [expr {$rf_x - 3.0 - $rst_w}]
-set rst_via [expr {$rst_x - 7.5}]
 set cst_x [expr {-7.0 - $cst_side}]                        ;# Cst sits between the base bus and the snubber
 set cst_y -10.0
 set csn_x [expr {-13.0 - $csnub_side}]
+# Rst's lower end rises on a stack to TopMetal1 left of Cst's top plate (TM1.b) and of the
+# snubber's Metal5 strip
+set rst_via [expr {min($rst_x - 7.5, $cst_x - 4.5, $csn_x - 1.5)}]
 set vss_left [expr {min($rst_via, $csn_x) - 1.0}]
 set base_via [expr {min($rst_via, $csn_x - 0.6) - 4.5}]     ;# BASE rises to Cin here
 foreach side [list $cf_side $cout_side] {
@@ -59,6 +60,7 @@ foreach side [list $cf_side $cout_side] {
 }
 set cf_x -4.0
 set cout_x [expr {max(40.0, $cf_x + $cf_side + 4.0)}]
+set trunk_x [expr {max($row_end + 26.0, $cout_x + $cout_side + 8.6)}]   ;# X on Metal4, up to the DAC, clear of RFOUT's pad
 set cin_x $base_via
 set cin_y [expr {max(20.0 + $cf_side + 6.0, 20.0 + $cout_side) + 4.0}]
 
