@@ -148,7 +148,7 @@ foreach group $groups {
     set xc [expr {([lindex $group 0] + [lindex $group end]) / 2.0}]
     set units [llength $group]
     if {$rs_widths eq ""} {
-        set piece_w [expr {round($rs_w * $units / $q1_units * 100.0) / 100.0}]
+        set piece_w [expr {round($rs_w * $units / double($q1_units) * 100.0) / 100.0}]
     } else {
         set piece_w [expr {round(($rs_w - [ladd $rs_widths]) * 100.0) / 100.0}]
     }
