@@ -54,6 +54,14 @@ RF does not reach. The slow_hot noise figure is left 0.07 dB inside its limit, t
 margin of the design. The samples differ between the views, since the fixed seeds give each
 device its draw in netlist order.
 
+Magic gives the body of each of the 19 poly resistors a net of its own, which signoff ties to
+ground through 1e15 ohm, so the simulation leaves out the body's capacitance: 11.6 fF on R1 under
+Cdec's bottom plate, 3.5 fF on Rdamp, 2.8 fF on the two Rs pieces, 0.8 fF on each Rb and under
+1 fF on each of the others. Half of it at each end would add 1.0 fF to the base, 1.4 fF to the
+emitter, 0.2 fF to the collector and nothing to RFOUT. ``make layout-extract`` fails on any
+other net that reaches no device (``layout/floating.py``, which knows a body by its PolyRes in
+the GDS), so no piece of floating metal is drawn.
+
 First and second generation
 ---------------------------
 

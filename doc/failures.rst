@@ -268,3 +268,24 @@ Rs straps paired in extraction order
 With nine units the two Rs pieces differ in width (4 and 6 um), and the extraction listed them in
 the other order, so each took the other's return. The strap file now gives each piece's width and
 ``layout/straps.py`` pairs them by width.
+
+Resistor bodies taken for floating metal
+----------------------------------------
+The extraction held 19 nets that reach no device, one of 11.6 fF, and they were read as
+floating metal. Each is the body of one of the 19 poly resistors, which Magic extracts as a
+net of its own; the scripts draw no metal that touches nothing. ``make layout-extract`` now
+fails on a net that reaches no device unless it lies on a resistor's PolyRes, and a planted
+piece of Metal2 is caught (fault ``floating_metal`` of ``signoff/lna_core.toml``).
+
+Rs split by whole numbers
+-------------------------
+The Rs pieces under the two halves of the row were 4 and 6 um for nine units, where their
+shares are 4.44 and 5.56 um: the script divided whole numbers, so the split depended on whether
+the values file wrote Rs's width as 10 or 10.0. It now divides in floating point.
+
+Rst's stack against a larger Cst
+--------------------------------
+With Cst at 11.85 um a side (40% more), its top plate came 0.9 um from the TopMetal1 riser of
+Rst's lower end (TM1.b wants 1.64 um). The riser now stands left of Cst and of the snubber's
+Metal5 strip for any size, and the X trunk moves right when a larger Cout's RFOUT pad would
+reach it.

@@ -240,7 +240,7 @@ Other targets:
 |---|---|
 | `make netlist` | netlists the six leaves to `build/netlist/` |
 | `make layout` | draws `build/layout/lna_core.gds` with `layout/lna_core.tcl`, its block files and `layout/values_lower.tcl` |
-| `make layout-extract` | extracts the core and puts back the emitter straps (`build/layout/lna_core.strapped.spice`) |
+| `make layout-extract` | extracts the core, fails where a net of the extraction reaches no device (`layout/floating.py`), and puts back the emitter straps (`build/layout/lna_core.strapped.spice`) |
 | `make layout-picture` | rewrites `doc/lna_core_layout.png` |
 | `make trim-constants` | reruns the typical-corner simulation behind `trim/constants.json` |
 | `make stimulus` | rewrites the pulse source `benches/uwb_pulse.inc` |
