@@ -177,6 +177,8 @@ def main(argv):
         found, floating = check(text, bodies)
     except (OSError, FloatingError) as error:
         sys.exit(f"floating.py: {error}")
+    except ImportError:
+        sys.exit("floating.py: reading the GDS needs KLayout's pya module, as $PYTHON_EXE has it")
     if floating:
         count = f"1 net of {argv[0]} reaches" if len(floating) == 1 else f"{len(floating)} nets of {argv[0]} reach"
         print(f"floating.py: {count} no device:")
