@@ -1,4 +1,7 @@
 import importlib.util
+import json
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -85,14 +88,28 @@ def test_command_passes_a_clean_netlist(capsys, tmp_path):
     assert capsys.readouterr().out.startswith("FLOATING: none")
 
 
+# KLayout's module lives in $PYTHON_EXE, not in the test environment, so the GDS case runs there.
+GDS_CASE = """
+import importlib.util, json, sys
+import pya
+spec = importlib.util.spec_from_file_location("floating", sys.argv[1])
+floating = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(floating)
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+resistor = layout.create_cell("rf")
+resistor.shapes(layout.layer(128, 0)).insert(pya.Box(0, 0, 2000, 2250))
+resistor.shapes(layout.layer(8, 0)).insert(pya.Box(0, -500, 2000, 0))
+top.insert(pya.CellInstArray(resistor.cell_index(), pya.Trans(317740, 21950)))
+layout.write(sys.argv[2])
+print(json.dumps(floating.bodies_of(sys.argv[2])))
+"""
+
+
 def test_bodies_are_read_from_the_gds(tmp_path):
-    pya = pytest.importorskip("pya")
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("lna_core")
-    resistor = layout.create_cell("rf")
-    resistor.shapes(layout.layer(128, 0)).insert(pya.Box(0, 0, 2000, 2250))
-    resistor.shapes(layout.layer(8, 0)).insert(pya.Box(0, -500, 2000, 0))
-    top.insert(pya.CellInstArray(resistor.cell_index(), pya.Trans(317740, 21950)))
-    layout.write(str(tmp_path / "core.gds"))
-    assert floating.bodies_of(tmp_path / "core.gds") == [pytest.approx((317.74, 21.95, 319.74, 24.2))]
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    result = subprocess.run([python, "-c", GDS_CASE, str(ROOT / "layout" / "floating.py"), str(tmp_path / "core.gds")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert json.loads(result.stdout) == [pytest.approx([317.74, 21.95, 319.74, 24.2])]

@@ -136,8 +136,8 @@ N 300 -60 700 -60 {}
 T {INPUT} 300 10 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 520 70 3 0 {name=Cin
 model=cap_cmim
-w=55e-6
-l=55e-6
+w=65e-6
+l=65e-6
 m=1
 spiceprefix=X}
 N 300 70 490 70 {}
@@ -157,8 +157,8 @@ N 700 280 700 340 {}
 C {lab_pin.sym} 700 280 0 0 {name=l14 sig_type=std_logic lab=ST}
 C {sg13g2_pr/cap_cmim.sym} 700 370 0 0 {name=Cst
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=7e-6
+l=7e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 700 400 0 0 {name=l16 sig_type=std_logic lab=VSS}
@@ -170,7 +170,7 @@ in band. Bottom plate on VSS} 840 350 0 0 0.25 0.25 {}
 T {FEEDBACK} 300 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 700 -300 2 0 {name=Rf
 w=2e-6
-l=2.25e-6
+l=2.35e-6
 model=rppd
 body=VSS
 spiceprefix=X

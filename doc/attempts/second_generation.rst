@@ -1,6 +1,11 @@
 Second-generation gain stage
 ============================
 
+These attempts were made on the fixture that returned the output port and its load through the
+package ground, with the source. That fixture is gone: the output returns on the chip's VSS in
+every bench now, and the attempts made since are in "The second generation on the application's
+fixture". The figures below belong to the shared return and to the stage before those attempts.
+
 The second generation carries Q1 as nine npn13G2 units at 1.0 mA an emitter, Rs as 2.0 ohm of
 rsil and the replica leg at N = 9 (Rse and nine Rb). Its first cut kept Rf at 290 ohm and Rlf at
 242 ohm, with R1 of the reference at 60.1 um. On the extraction K to 20 GHz then read 0.948 at

@@ -1,0 +1,198 @@
+The second generation on the application's fixture
+==================================================
+
+The fixture now returns the output port and the detector's load on the chip's VSS, and only the
+source's return crosses the 0.1 nH ground model. The attempts in "Second-generation gain stage"
+were made with the shared return and stay there as such. These are the attempts on the
+application's fixture, aimed at the rows that the stage missed there: the noise excess to
+20 GHz, the noise figure margin, the least S21 margin and the gain window margin.
+
+Every figure is from the extracted core, nominal (no mismatch), after the tester trim, from
+``signoff sim signoff/lna.toml rf`` and ``noise`` and ``signoff sim signoff/lna_project.toml wide``
+at the corners named. In attempts 1 to 3 the ladder's shunt capacitors stood as kit cap_cmim
+instances in ``spice/lna_rf.spice`` beside Lo, outside the drawn core. The design now carries
+them in lna_out, drawn.
+
+The stage as landed
+-------------------
+
+Rf 327 ohm (2 x 2.25 um), Cst 10 um, Cin 55 um, no ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 4.5 GHz, dB
+     - S21 least, dB
+     - S11 greatest, dB
+     - NF greatest, dB
+     - Noise excess, dB
+     - K to 20 GHz
+   * - tt
+     - 13.23
+     - 12.82
+     - -10.85
+     - 3.61
+     - 6.13
+     - 1.146
+   * - slow_hot
+     - 12.08
+     - 11.70
+     - -11.03
+     - 4.70
+     - 6.04
+     - 1.186
+   * - fast_cold
+     - 14.41
+     - 13.96
+     - -10.73
+     - 2.72
+     - 6.22
+     - 1.117
+
+K to 100 GHz over the ground and inductor-capacitance sweep read 1.109 at fast_cold, at 4.5 GHz
+and code 31. The noise that the detector integrates came from above the band: 6 to 20 GHz held
+2.6 times the in-band output noise at tt, 0.1 to 3.1 GHz 0.46 times. So the roll-off was aimed
+at 6 to 20 GHz, and the stabiliser, which set K in band with margin, at the noise figure.
+
+Attempt 1: a ladder into the detector
+-------------------------------------
+
+A third-order Butterworth low-pass near 7.5 GHz in 50 ohm between Cout and RFOUT: C1 0.37 pF
+(15.7 um) on the Cout side, Lo 2.1 nH as lna_ind off the core, C2 0.25 pF (12.9 um) beside the
+detector. Both shunts return on the chip's VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 4.5 GHz, dB
+     - S21 least, dB
+     - S21 at 10 GHz, dB
+     - S11 greatest, dB
+     - NF greatest, dB
+     - Noise excess, dB
+     - K to 20 GHz
+   * - tt
+     - 12.50
+     - 11.99
+     - 1.62
+     - -9.22
+     - 3.63
+     - 3.41
+     - 1.220
+   * - slow_hot
+     - 11.41
+     - 10.93
+     - -0.87
+     - -9.75
+     - 4.72
+     - 3.22
+     - 1.270
+   * - fast_cold
+     - 13.59
+     - 13.06
+     - 4.19
+     - -8.71
+     - 2.74
+     - 3.61
+     - 1.184
+
+The noise excess is met at every corner run, and K to 100 GHz reads 1.169 at fast_cold and 1.255
+at slow_hot. The ladder costs 0.7 dB at 4.5 GHz (Lo's series loss and the mismatch at the band
+edges), so the gain rows fall. With both ports on the board (``make package-sweep``) K falls
+to 0.13 at 0.01 nH of common ground and below zero from 0.02 nH. That is the failure of the
+earlier ladder, and it belongs to a test chip in a package, not to the IP on its own chip.
+
+Attempt 2: Rf for the centre, a lighter stabiliser for noise
+-------------------------------------------------------------
+
+Rf 2 x 2.6 um (about 375 ohm) and Cst 8 um, with the ladder of attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 4.5 GHz, dB
+     - S21 least, dB
+     - S11 greatest, dB
+     - NF greatest, dB
+     - Noise excess, dB
+     - K to 20 GHz
+   * - tt
+     - 13.25
+     - 12.67
+     - -9.02
+     -
+     -
+     - 1.192
+   * - slow_hot
+     - 12.17
+     - 11.62
+     - -9.59
+     - 4.24
+     - 3.16
+     - 1.237
+   * - fast_cold
+     - 14.33
+     - 13.74
+     - -8.54
+     - 2.40
+     - 3.53
+     - 1.160
+
+NF at slow_hot falls by 0.48 dB, since Rst's noise current is held off the base over more of the
+band, and NF at 3.1 GHz reads 4.00 dB there. The least S21 sits at 3.1 GHz at every corner,
+0.5 to 0.6 dB under its value at 4.5 GHz, and S11 is worst there too.
+
+Attempt 3: the low band edge and the centre
+-------------------------------------------
+
+Cin 65 um (6.3 pF) for the match at 3.1 GHz, Cst 7 um, and Rf 2 x 2.35 um (about 345 ohm) to
+centre S21 at 4.5 GHz on 13.0 dB at tt. This is the stage as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 4.5 GHz, dB
+     - S21 least, dB
+     - S11 greatest, dB
+     - NF greatest, dB
+     - Noise excess, dB
+     - K to 20 GHz
+   * - tt
+     - 13.00
+     - 12.44
+     - -10.24
+     - 3.11
+     - 3.39
+     - 1.188
+   * - slow_hot
+     - 11.94
+     - 11.39
+     - -10.86
+     - 4.11
+     - 3.21
+     - 1.233
+   * - fast_cold
+     - 14.07
+     - 13.52
+     - -9.72
+     - 2.31
+     - 3.58
+     - 1.158
+
+NF and noise excess are from Rf 2 x 2.45 um, one run before the last step of Rf (S21 at 4.5 GHz
+13.16 dB at tt there). K to 100 GHz reads 1.142 at fast_cold with Rf 2 x 2.45 um. Cin moved S11
+by 0.5 to 0.7 dB and left the droop at 3.1 GHz, which comes from Lf. Lf lets more of Rf's
+feedback through at the bottom of the band, so the gain rises from 3.1 to 5 GHz by design.
+
+Where the rows stand
+--------------------
+
+- The noise excess and the noise figure margin are met with margin on this fixture.
+- The gain window spans 11.94 to 14.07 dB nominal at slow_hot and fast_cold, 2.13 dB, more than
+  the 2.0 dB that the 12.0 to 14.0 dB row leaves before mismatch. Three attempts on this fixture
+  are made, none aimed at the HBT corner, which sets the spread. That one comes next.
+- The least S21 at slow_hot is 11.39 dB against 11.5 dB, set by the 3.1 GHz edge.
