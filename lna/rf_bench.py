@@ -17,10 +17,16 @@ REPLICA_NODE = "v(xdut.xcore.x)"
 SUPPLY_NODE = "v(vdd)"
 
 
-def sweep(env, code, lbond=None, low_band=None):
-    """Settled currents and the S-parameter sweeps at one code ("band", and "low" over low_band if asked)."""
-    name = f"code_{code}" if lbond is None else f"code_{code}_bond_{lbond * 1e12:.0f}p"
+def sweep(env, code, lbond=None, low_band=None, lgnd=None):
+    """Settled currents and the S-parameter sweeps at one code ("band", and "low" over low_band if asked).
+
+    The fixture's supply bond and ground return are replaced by lbond and lgnd (H) where given.
+    """
+    name = f"code_{code}"
+    name += "" if lbond is None else f"_bond_{lbond * 1e12:.0f}p"
+    name += "" if lgnd is None else f"_ground_{lgnd * 1e12:.0f}p"
     bond = [] if lbond is None else [f".param lbond={lbond:.6g}"]
+    bond += [] if lgnd is None else [f".param lgnd={lgnd:.6g}"]
     low = [] if low_band is None else [f"sp dec 200 {low_band[0]:g} {low_band[1]:g} 0",
                                        f"wrdata sparam_{name}_low.dat S_1_1 S_1_2 S_2_1 S_2_2"]
     deck = "\n".join([
@@ -31,7 +37,8 @@ def sweep(env, code, lbond=None, low_band=None):
         ".control",
         settle_control(env, {"replica_node_v": REPLICA_NODE, "supply_v": SUPPLY_NODE}),
         "let bond_h = @lbond[inductance]",
-        "print bond_h",
+        "let ground_h = @lgnd[inductance]",
+        "print bond_h ground_h",
         "delete all",
         *WRDATA_SETUP,
         "sp lin 200 0.1g 20g 0",
@@ -42,10 +49,12 @@ def sweep(env, code, lbond=None, low_band=None):
     ])
     log = run(deck, env["dir"], name)
     currents = idle(log)
-    voltages = values(log, ["replica_node_v", "supply_v", "bond_h"])
+    voltages = values(log, ["replica_node_v", "supply_v", "bond_h", "ground_h"])
     currents["dac_vsd"] = voltages["supply_v"] - voltages["replica_node_v"]
     if lbond is not None and abs(voltages["bond_h"] - lbond) > 1e-6 * lbond:
         raise BenchError(f"code {code}: the supply bond is {voltages['bond_h']:g} H, not {lbond:g} H")
+    if lgnd is not None and abs(voltages["ground_h"] - lgnd) > 1e-6 * max(lgnd, 1e-12):
+        raise BenchError(f"code {code}: the ground return is {voltages['ground_h']:g} H, not {lgnd:g} H")
 
     sweeps = {"band": measure.read_wrdata(env["dir"] / f"sparam_{name}.dat", SPARAMETERS)}
     if low_band is not None:

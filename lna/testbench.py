@@ -86,10 +86,15 @@ CORNER_FILES = (ROOT / "signoff" / "lna.limits.toml", ROOT / "signoff" / "lna_pr
 EXTRACTED = ROOT / "build" / "layout" / "lna_core.strapped.spice"
 
 
-def standalone_corner(folder, name="tt", temp=None, vdd=None, view="extracted"):
+MOVABLE = {"process": ("tt", "ss", "ff"), "res": ("typ", "wcs", "bcs"), "cap": ("typ", "wcs", "bcs"),
+           "hbt": ("typ", "wcs", "bcs")}
+
+
+def standalone_corner(folder, name="tt", temp=None, vdd=None, view="extracted", moves=None):
     """Header and core netlist of a configured corner without mismatch, for runs that signoff does not make.
 
-    view is the drawn core as extracted, or the schematic leaves with their estimated wire loads.
+    view is the drawn core as extracted, or the schematic leaves with their estimated wire loads. moves
+    replaces some of the corner's model sections (process, res, cap, hbt), one corner parameter at a time.
     """
     corners = {}
     for path in CORNER_FILES:
@@ -99,7 +104,11 @@ def standalone_corner(folder, name="tt", temp=None, vdd=None, view="extracted"):
             raise BenchError(f"cannot read the corners of {path}: {error}") from error
     if name not in corners:
         raise BenchError(f"no corner {name} in {', '.join(str(path) for path in CORNER_FILES)}")
-    corner = corners[name]
+    corner = dict(corners[name])
+    for key, section in (moves or {}).items():
+        if section not in MOVABLE.get(key, ()):
+            raise BenchError(f"no {key} corner {section!r}")
+        corner[key] = section
     process = corner["process"]
     sections = (("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
                 ("cornerRES.lib", f"res_{corner.get('res', 'typ')}"), ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}"),
