@@ -83,7 +83,7 @@ mirror-error: setup netlist layout-extract $(NETLIST_DIR)/lna_core_loaded.spice
 
 # STEP RUNS
 # Transients outside sign-off whose figures go to the datasheet. A run that does not settle fails.
-.PHONY: code-step supply-step bond-sweep package-sweep
+.PHONY: code-step supply-step bond-sweep package-sweep sensitivity
 
 code-step: setup netlist layout-extract
 	$(call record,$(PYTHON) -m lna.code_step --corner tt,build/code_step/tt.txt)
@@ -100,6 +100,10 @@ bond-sweep: setup netlist layout-extract
 # Both ports on the board, as a test chip in a package: the largest common ground with K at least 1.05
 package-sweep: setup netlist layout-extract
 	$(call record,$(PYTHON) -m lna.package_sweep --corner fast_cold --code 31,build/package_sweep/fast_cold.md)
+
+# S21 at 1, 4.5 and 10 GHz after trim with one corner parameter moved at a time, two cases at once
+sensitivity: setup netlist layout-extract
+	$(call record,$(PYTHON) -m lna.sensitivity --corner tt --jobs 2,build/sensitivity/tt.md)
 
 # RUNS FOR THE DOCUMENTS
 # The schematic with its estimated loads at the five corners, and the crossings on the drawn core.
