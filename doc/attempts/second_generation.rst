@@ -103,6 +103,76 @@ More rsil takes the HBT's re corners out but not Rf's, so the spread stays above
 the row allows before mismatch. Over 30 seeds (``make window-30``, extracted core) the stage as
 built reads 11.59 to 11.96 dB at slow_hot and 13.91 to 14.31 dB at fast_cold. The row stays open.
 
+What sets the spread
+~~~~~~~~~~~~~~~~~~~~
+
+``make sensitivity`` moves one corner parameter at a time at tt on the extracted core, each case
+trimmed at the tester condition with its own process. S21 at 4.5 GHz moves by -0.63/+0.63 dB
+for the HBT corner (wcs/bcs), -0.21/+0.17 dB for the resistor corner, +0.17/-0.25 dB for -20
+and 85 C, -0.08/+0.08 dB for the MIM corner and -0.06/+0.04 dB for 1.08 and 1.32 V. The HBT
+corner moves S21 at 1 GHz by -0.60/+0.60 dB as well, so most of it does not depend on frequency.
+
+We then applied the kit's HBT corner factors one at a time on a scratch model header (extracted
+core, tt, tester trim in every case). The emitter resistance alone (re x1.27 and x0.73) gives
+-0.55/+0.58 dB at 4.5 GHz and -0.66/+0.71 dB at 10 GHz, about 90% of the whole corner. The
+collector junction (cjc x1.13 and x0.87) adds -0.02/+0.02 dB at 4.5 GHz and -0.09/+0.09 dB at
+10 GHz, which is the part that grows with frequency. Base resistance, cje, cjcp, tf, is, ibei and
+rcx each move S21 by 0.04 dB or less. At the operating point of one Q1 unit, the corner moves Cbe
+from 8.77 to 9.90 and 7.62 fF and the internal base resistance from 50.8 to 56.8 and 44.7 ohm,
+while gm stays at 28.3 mS, and none of that reaches the gain. The device's speed is not the
+mechanism.
+
+The stage's gain follows the emitter side RE (Rs, the straps, re of the nine units and 1/gm)
+roughly as RE to the power -0.6. RE is held near 9 ohm by the gain and the input match. The re
+of the nine units is 3.2 ohm whatever the split into units, since the emitter count is fixed by
+the core current and the fT density. The corner's 27% of re is thus about 9% of RE. More rsil
+in RE with Rf raised keeps the gain only by lowering the match, so it cannot remove this term.
+
+Three attempts aimed at it, on the schematic with its estimated loads (scratch configuration
+from ``benches/schematic.toml``, ``signoff sim ... rf noise --corner slow_hot,tt,fast_cold
+--samples 0``). The HBT term is from scratch runs at tt on the same netlists. The unchanged
+schematic gives 12.26, 13.44 and 14.62 dB at 4.5 GHz (spread 2.36 dB), S21 least 11.86 dB at
+slow_hot, S11 greatest -11.34 dB, NF 4.59 dB at slow_hot and K 1.113 at fast_cold, code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S21 at 4.5 GHz, slow_hot / tt / fast_cold (dB)
+     - HBT term at tt (dB)
+     - S21 least, slow_hot (dB)
+     - S11 greatest (dB)
+     - NF, slow_hot (dB)
+     - K, fast_cold, code 31
+   * - 1. Rs body doubled (l 3.14 um), the replica's Rse with it, Rf l 2.5 um
+     - 11.88 / 13.04 / 14.17
+     - -0.59 / +0.62
+     - 11.45
+     - -10.50
+     - 4.65
+     - 1.127
+   * - 2. Output tap: Cout 20 x 20 um, L2 4.0 nH, Rf l 2.6 um
+     - 12.16 / 13.24 / 14.21
+     - -0.57 / +0.56
+     - 11.36
+     - -8.02
+     - 4.50
+     - 1.105
+   * - 3. Stronger tap: Cout 18 x 18 um, L2 4.5 nH, Rf l 2.8 um
+     - 11.97 / 13.02 / 13.96
+     - -0.58 / +0.57
+     - 11.18
+     - -7.42
+     - 4.46
+     - 1.099
+
+The first attempt without the replica's Rse gave a -8.0% mirror error and trimmed at 1.5 steps
+off at fast_cold, because the replica's emitter resistor must follow Rs. The tap raises the
+collector's load and with it the loop gain, which takes 0.3 dB off the spread, mostly from the
+resistor and temperature terms, but the HBT term stays near 0.57 dB and the band's low edge and
+the match pay for it. No attempt meets 12.0 to 14.0 dB before mismatch, and the stage is left
+as built. The row stays open.
+
 Least S21 margin (at least 11.5 dB from 3.1 to 6 GHz)
 -----------------------------------------------------
 
