@@ -146,7 +146,7 @@ slow_hot, S11 greatest -11.34 dB, NF 4.59 dB at slow_hot and K 1.113 at fast_col
      - K, fast_cold, code 31
    * - 1. Rs body doubled (l 3.14 um), the replica's Rse with it, Rf l 2.5 um
      - 11.88 / 13.04 / 14.17
-     - -0.59 / +0.62
+     - -0.60 / +0.60
      - 11.45
      - -10.50
      - 4.65
