@@ -6,7 +6,6 @@ import sys
 from lna import testbench
 from lna.testbench import ROOT, BenchError
 
-VCE = 1.1  # V, near Q1's own at tt
 VBE_START, VBE_STOP, VBE_STEP = 0.78, 1.06, 0.005  # V, about 70 uA to 6.5 mA at tt
 FREQUENCY = 10e9
 SLOPE_FREQUENCY = 5e9
@@ -161,8 +160,26 @@ def print_table(env, vce, rows, best):
     print()
 
 
-def measure(env, vce, table=False):
-    """The peak at the corner, then fT at the core current per emitter that the tester trim gives."""
+def q1_vce(env, code):
+    """Q1's collector to emitter voltage in the fixture at a static code, from the settled transient."""
+    nodes = {"coll_v": "v(xdut.coll)", "emit_v": f"v(xdut.xcore.{testbench.inner(env, 'gain', 'emit')})"}
+    deck = "\n".join([f"* Q1 operating point at code {code}", testbench.preamble(env), testbench.fixture(code),
+                       ".control", testbench.settle_control(env, nodes), ".endc", ".end"])
+    log = testbench.run(deck, env["dir"], "q1_vce")
+    testbench.idle(log)
+    found = testbench.values(log, list(nodes))
+    return found["coll_v"] - found["emit_v"]
+
+
+def measure(env, vce=None, table=False):
+    """fT of one unit at Q1's own VCE after the tester trim, against the peak at the same VCE."""
+    reading_ma, result = testbench.tester_trim(env, env["dir"])
+    if vce is None:
+        vce = q1_vce(env, result.code)
+    if not 0 < vce <= 1.6:
+        raise BenchError(f"VCE {vce:g} V is outside the model's range")
+    print(f"q1_vce_v = {vce:.4f}")
+
     rows, best, near_peak = run_sweep(env, vce)
     if table:
         print_table(env, vce, rows, best)
@@ -170,7 +187,6 @@ def measure(env, vce, table=False):
     print(f"ft_peak_ma = {rows[best]['ic'] * 1e3:.4f}")
     print(f"ft_85pct_ma = {near_peak * 1e3:.4f}")
 
-    reading_ma, result = testbench.tester_trim(env, env["dir"])
     core = testbench.tester_currents(env, env["dir"], result.code, "tester_trimmed")["core"]
     units = testbench.q1_count(env)
     per_emitter = core / units
@@ -185,11 +201,9 @@ def measure(env, vce, table=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.ft_bench")
-    parser.add_argument("--vce", type=float, default=VCE)
+    parser.add_argument("--vce", type=float, help="in place of Q1's own VCE in the fixture")
     parser.add_argument("--table", metavar="CORNER", help="print the sweep as a table at a configured corner, outside signoff")
     arguments = parser.parse_args(argv)
-    if not 0 < arguments.vce <= 1.6:
-        raise BenchError(f"VCE {arguments.vce:g} V is outside the model's range")
     if arguments.table:
         measure(testbench.standalone_corner(ROOT / "build" / "ft" / arguments.table, arguments.table), arguments.vce,
                 table=True)
