@@ -119,7 +119,7 @@ m=1
 spiceprefix=X}
 N 1400 -190 1400 -150 {}
 N 1400 -250 1400 -300 {}
-T {0.60 pF bypasses 8 Rb above 17 MHz,
+T {0.60 pF bypasses the nine Rb above 27 MHz,
 so the replica stays a plain diode
 against Cdec and its loop cannot ring.
 Bottom plate on X} 1300 -420 0 0 0.25 0.25 {}

@@ -126,7 +126,7 @@ m=1}
 C {lab_pin.sym} 2500 220 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {2.0 ohm, over half of it body. More of the
 emitter side in rsil than in RE (3.2 ohm), whose
-corners move 27%. With 1/gm about 3.4 ohm the
+corners move 27%. With 1/gm 2.9 ohm (27 C, 9 mA) the
 emitter side meets Rf (Rs + RE + 1/gm) = 50^2} 2640 180 0 0 0.25 0.25 {}
 N 700 -270 700 -60 {}
 N 700 -60 700 70 {}
@@ -142,8 +142,8 @@ m=1
 spiceprefix=X}
 N 300 70 490 70 {}
 N 550 70 700 70 {}
-T {4.5 pF, 11 ohm at 3.1 GHz
-against the 50 ohm source} 320 130 0 0 0.25 0.25 {}
+T {6.3 pF, 8 ohm at 3.1 GHz against the 50 ohm
+source, for the match at the low band edge} 320 130 0 0 0.25 0.25 {}
 T {STABILIZER} 300 190 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=Rst
 w=2e-6
@@ -162,11 +162,12 @@ l=7e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 700 400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {100 ohm with Cst, the least shunt that
-holds K above 1 at code 31, fast_cold} 840 230 0 0 0.25 0.25 {}
-T {0.17 pF. With Rst the least shunt that holds
-K above 1 at code 31, fast_cold, where K is least
-in band. Bottom plate on VSS} 840 350 0 0 0.25 0.25 {}
+T {100 ohm. Twice that leaves K where it is
+and costs 0.1 dB of NF at slow_hot} 840 230 0 0 0.25 0.25 {}
+T {75 fF. With the ladder K no longer rests on
+this shunt (1.156 at 7 um, 1.160 at 8 um, code 31,
+fast_cold), so it is kept small for noise. The
+layout takes no less than 6.4 um. Bottom plate on VSS} 840 350 0 0 0.25 0.25 {}
 T {FEEDBACK} 300 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 700 -300 2 0 {name=Rf
 w=2e-6
@@ -176,8 +177,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {327 ohm sets 13 dB at 4.5 GHz against the
-losses of Rst, Rb, L2 and the lower Rlf} 840 -330 0 0 0.25 0.25 {}
+T {339 ohm centres 13 dB at 4.5 GHz at tt against
+the ladder's loss and that of Rst, Rb, L2 and Rlf} 840 -330 0 0 0.25 0.25 {}
 N 700 -330 700 -460 {}
 N 700 -460 900 -460 {}
 N 900 -460 1070 -460 {}
