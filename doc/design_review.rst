@@ -161,7 +161,9 @@ Cases from the second reading
      - serious
      - The startup bench first runs with a kick into the reference's PMOS gate line, which
        gives this corner's and sample's conducting-state current. Each ramp (10 us and 1 ms)
-       fails unless its final core current is within 5% of that value.
+       fails unless its final core current is within 5% of that value. The forced run itself
+       fails below a quarter of the typical part's core current at the reset code (the trim
+       constants), because a reference that cannot conduct leaves all three runs at leakage.
      - startup bench at five corners.
    * - C3
      - Emitter wiring resistance taken out of Rs is never put back in the simulated netlist,
