@@ -9,12 +9,11 @@ RAMPS = (("ramp_10us", 10e-6), ("ramp_1ms", 1e-3))
 TOLERANCE = 0.05
 
 # The kick starts the reference whatever its own start-up does, but a reference that cannot conduct
-# at all leaves every run at leakage, and three leakage currents can agree within the settling
-# band. The forced run must therefore end
-# above a floor taken from the typical part's settled core current at the reset code, the code the
-# deck powers up at. A quarter of it is well under the least part found at that code (6.10 mA,
-# fast_cold, rf bench over 10 samples) and far above the 4.5 uA that the core drew at tt with a
-# reference unable to conduct.
+# at all leaves every run at leakage, and three leakage currents can agree within the settling band.
+# The forced run must therefore end above a floor taken from the typical part's settled core current
+# at the reset code, the code the deck powers up at. A quarter of it is well under the least part
+# found at that code (6.10 mA, fast_cold, rf bench over 10 samples) and far above the 4.5 uA that the
+# core drew at tt with a reference unable to conduct.
 CONDUCTING_FLOOR = 0.25
 
 
