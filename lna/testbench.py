@@ -23,7 +23,9 @@ NAN_RECOVERED = (r"\n*The temperature limiting function received NaN\.\n"
                  r" *This message will be shown only once\.\n"
                  r"(?:\n|Note: Starting dynamic gmin stepping\n|"
                  r"OSDI\(debug\) \S+: WARNING: [^\n]* is greater than specified by [vj]max\n)*"
-                 r"Note: Dynamic gmin stepping completed\n")
+                 r"(?:Note: Dynamic gmin stepping completed\n|"
+                 r"Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                 r"Note: True gmin stepping completed\n)")
 # Accepted in the op after the settled transient, and in the op that a wide-band run solves again after
 # reset, whose gmin-stepped results the benches compare with that transient (idle(), core_op_*)
 SETTLED_OP_NAN = re.compile(NAN_RECOVERED + r"(?=\n*No\. of Data Rows : 1\n(?:idd_op|core_op_\w+) = )")

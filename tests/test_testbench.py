@@ -8,7 +8,8 @@ CASES = Path(__file__).parent / "cases"
 NAN = "The temperature limiting function received NaN."
 
 
-@pytest.mark.parametrize("case", ["nan_settled_op.log", "nan_zero_supply.log", "nan_wide_reset_op.log"])
+@pytest.mark.parametrize("case", ["nan_settled_op.log", "nan_settled_op_true_gmin.log", "nan_zero_supply.log",
+                                  "nan_wide_reset_op.log"])
 def test_recovered_nan_passes(case):
     assert fatal_lines((CASES / case).read_text()) == []
 
@@ -25,6 +26,12 @@ def test_nan_before_another_print_fails():
 
 def test_nan_without_recovery_fails():
     log = (CASES / "nan_settled_op.log").read_text().replace("Note: Dynamic gmin stepping completed\n", "")
+    assert fatal_lines(log) == [NAN]
+
+
+def test_true_gmin_stepping_that_fails_is_no_recovery():
+    log = (CASES / "nan_settled_op_true_gmin.log").read_text().replace("Note: True gmin stepping completed\n",
+                                                                         "Warning: True gmin stepping failed\n")
     assert fatal_lines(log) == [NAN]
 
 
