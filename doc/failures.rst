@@ -260,8 +260,10 @@ bench compares with the settled transient, and a test keeps both cases.
 Model decks with a floating ground
 ----------------------------------
 With the ground model in the fixture, the model bench took ``Cdet rfout vss`` into its Verilog-A
-decks, which have no vss, and ngspice left that node floating. The model decks now map vss to
-their own ground, since the model is fitted to transistor runs through the ground model.
+decks, which have no vss, and ngspice left that node floating. The model decks then mapped vss
+to their own ground, since the model is fitted to transistor runs through the ground model. They
+now take the whole fixture with its ground set to zero (see "Model decks through the ground
+model").
 
 Rs straps paired in extraction order
 ------------------------------------
@@ -289,3 +291,42 @@ With Cst at 11.85 um a side (40% more), its top plate came 0.9 um from the TopMe
 Rst's lower end (TM1.b wants 1.64 um). The riser now stands left of Cst and of the snubber's
 Metal5 strip for any size, and the X trunk moves right when a larger Cout's RFOUT pad would
 reach it.
+
+Terminations that a deck could not choose
+-----------------------------------------
+The first cut of the application's fixture held its terminations as ``.lib`` sections, and
+signoff refused the pulse and startup decks, since a deck may hold no ``.lib`` of its own. The
+fixture now writes the four terminations as ``.if`` branches on a ``termination`` parameter that
+each deck sets, and ngspice stops on an undefined parameter if a deck sets none.
+
+Model decks through the ground model
+------------------------------------
+With the model's ground on vss and vss through the 0.1 nH ground model, the model's two-tone
+transient stopped at its first time point ("trouble with node vss"). The model is fitted to
+transistor runs through that ground, so it already stands for the IP with its ground, and its
+decks now set the ground model to zero.
+
+Two-pole model against the ladder
+---------------------------------
+With the roll-off ladder the stage's S21 falls with a third-order slope above 6 GHz, and the
+model's one resonant low-pass missed it: the band fit left 1.7 to 1.9 dB rms, and the model
+missed the transistors at 4.5 GHz by 2.3 to 3.7 dB (tt, slow_hot, fast_cold). A second resonant
+section (f1, q1) takes the ladder, and the agreement is 0.013 to 0.061 dB at the five corners.
+
+Model fault no longer caught, again
+-----------------------------------
+With the second section the model follows an inductor whose substrate capacitance is typed a
+hundred times too large (0.16 to 0.21 dB at four corners, against 0.5 dB). The trim bus joined
+in reverse order moved the model by 0.63 to 0.66 dB at the slow corners, but at tt and the fast
+corners the procedure rejected the reading at code 16, and a run that gives no value does not
+count as the row failing. The fault is now the same capacitance typed ten times too large, which
+puts L2's self-resonance near 4.7 GHz, inside the part of the band that the fit leaves out: the
+model misses by 0.69 dB at slow_hot and by about 0.2 dB elsewhere, so one corner catches it.
+
+Ladder on the application's fixture
+-----------------------------------
+The ladder of "Output ladder unstable through the ground return" returned its shunts and the
+load through the ground model with the source. With the output and the ladder's shunts on the
+chip's VSS it holds K to 100 GHz at 1.14 or more at fast_cold and takes the noise excess to 3.2
+to 3.6 dB. A test chip with both ports on the board still sees K below zero from 0.02 nH of
+common ground, so the datasheet asks a test fixture to land the ports' grounds on the chip.
