@@ -1,16 +1,20 @@
 Design review
 =============
 
-The plan was given, with the requirements, to reviewers who had no part in it. They worked
-concrete cases through it from the documents and reported only faults they could show. A second set of
-cases came later from a reading of the plan and the specification, with nothing simulated.
-Then the first whole circuit was read and simulated in the same way, and the revised plan read
-once more. The tables keep each finding, what the design does about it and the run that covers
-it. Figures are from the extracted core in the runs named in the last column, unless a row says
-schematic. Rows that are still open stand in ``signoff/pending``.
+Each review took the plan or the design as it stood, worked concrete cases through it and kept
+only the faults that a case showed. The first took the plan and the requirements from the
+documents. A second set of cases came from a reading of the plan and the specification, with
+nothing simulated. Then the first whole circuit was read and simulated in the same way, and the
+revised plan read once more. The tables keep each finding, what the design does about it and
+the run that covers it. Figures are from the extracted core in the runs named in the last
+column, unless a row says schematic or first generation. Rows that are still open stand in
+``signoff/pending``.
 
 Findings on the plan
 --------------------
+
+Figures in the fourth column of this table are the first generation's (eight units, an ideal
+ground in the fixture), from its runs, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +139,9 @@ Findings on the plan
 Cases from the second reading
 -----------------------------
 
+Figures in the fourth column of this table are the first generation's (eight units, an ideal
+ground in the fixture), from its runs, unless a row says otherwise.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -188,6 +195,9 @@ Cases from the second reading
 
 Findings on the first whole circuit
 -----------------------------------
+
+Figures in the fourth column of this table are the first generation's (eight units, an ideal
+ground in the fixture), from its runs, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -252,14 +262,14 @@ Findings on the first whole circuit
        stepping recovers. It is fatal except in the two places where that was shown.
      - ``tests/test_testbench.py`` with logs in ``tests/cases/``.
    * - E9
-     - README results typed by hand drift from the runs.
+     - README results written apart from the runs drift from them.
      - minor
      - ``make datasheet`` writes the README's results, project rows, serial timing and bench
        times, and every table of the datasheet, from the runs that each names. A missing run
        or an unread figure stops it.
      - ``make datasheet``; ``tests/test_datasheet.py``.
    * - E10
-     - The schematics are grids of labels, with junction values typed by hand.
+     - The schematics are grids of labels, with junction values entered as fixed numbers.
      - minor
      - The signal path of lna_gain and the replica loop of lna_bias are wired. The two MOS
        symbols compute as, ad, ps and pd from w and ng (0.34 um end and 0.38 um inner
@@ -335,9 +345,10 @@ Findings on the specification as built, and on the second revision
 The first generation, with every locked row met on an ideal ground, was read and simulated on
 copies with a ground return in the fixture, larger units, 30 seeds and the trim crossings (G1 to
 G10). The plan for the second generation was then read once more, with nothing simulated (H1 to
-H4). Figures in the third column are from the second generation's whole ``signoff run`` of
-``signoff/lna.toml`` and ``signoff/lna_project.toml`` (extracted core, fixture with its 0.1 nH
-ground return), unless a row names another run. Rows still open stand in ``signoff/pending``.
+H4). Figures in the fourth column are from the second generation as it landed, before the
+application's fixture (whole ``signoff run`` of ``signoff/lna.toml`` and
+``signoff/lna_project.toml``, extracted core, output returned through the 0.1 nH ground model),
+unless a row names another run. The rows of the next section give today's figures. Rows still open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +458,111 @@ ground return), unless a row names another run. Rows still open stand in ``signo
      - The README gives the wall time and core-minutes of the last whole run. The per-run
        budgets are not yet set from measured times.
      - README.
+
+Findings on the second generation, and on the third revision
+-------------------------------------------------------------
+
+The second generation as landed was read and simulated on copies of its netlists and benches,
+one bench a run (J1 to J8). The plan as revised after them, with the application's fixture, a
+standby mode and the views, was then read once more with nothing simulated (K1 to K4; K1 and K2
+belong to the standby mode, which is not built yet). Figures in the fourth column are from the
+extracted core after the tester trim, in the runs named in the last column; @RUNS@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Test or run
+   * - J1
+     - The fixture returned the 50 ohm output port and the noise bench's load through the ground
+       model, though the detector is on the same chip. Margins and the wide-band K were measured
+       on that fixture.
+     - serious
+     - ``benches/fixture.inc`` holds the supply, the ground model, the detector and four
+       terminations (S-parameter ports, both ends terminated, driven from a source node, and both
+       ports on the board for a test chip), chosen by a ``termination`` parameter. The output
+       port, its load and the detector return on the chip's VSS, and only the source crosses the
+       ground model. Every bench takes it. On this fixture the stage gained a roll-off ladder
+       and a lighter stabiliser (three attempts in ``doc/attempts/application_fixture.rst``).
+       K to 100 GHz over the ground and inductor-capacitance sweep is @K_WIDE@, and the noise
+       excess @EXCESS@. With both ports on the board, K falls under 1.05 from 0.01 nH of common
+       ground, so the datasheet asks a test fixture for none.
+     - ``rollett_k_wide``, ``rollett_k_wide_margin``, ``noise_excess_wide``; ``make
+       package-sweep``.
+   * - J2
+     - The attempts on the gain window aimed at the resistor corner, while the HBT corner sets
+       the spread.
+     - serious
+     - ``make sensitivity`` moves one corner parameter at a time at tt. The HBT corner moves S21
+       at 4.5 GHz by -0.63/+0.63 dB, and its re factor alone by -0.55/+0.58 dB; junction
+       capacitances, base resistance and transit time move it by 0.04 dB or less. So the HBT
+       term acts through re, not through the device's speed. The nine units' re adds to about
+       3.2 ohm of the 9 ohm emitter side whatever the split, since the emitter count is held by
+       9 mA and the fT density. Three attempts aimed at it (more rsil, and a tapped output that
+       raises the loop gain) left the spread at 1.98 to 2.29 dB. The 12 to 14 dB row stays
+       open; a tighter window needs more loop gain (a cascode or a second stage).
+     - ``make sensitivity``; ``s21_4g5_margin``; ``make window-30``.
+   * - J3
+     - The datasheet and documents described the first generation.
+     - serious
+     - The datasheet's generator takes the stage from the netlists and states the grounds;
+       every recorded run that it reads is made again on this design. The stale comments (1/gm
+       at 27 C, Cst, Cbx across nine Rb, "eight Q1") are mended, the first table of
+       ``doc/extracted.rst`` is named as the first generation's, and the attempt files give
+       their figures with their fixture.
+     - ``make datasheet``.
+   * - J4
+     - The extraction held 19 nets that reach no device.
+     - moderate
+     - Each is the body of one of the 19 poly resistors, which Magic extracts as a net of its
+       own, so no metal was floating. ``make layout-extract`` now fails on a net that reaches no
+       device unless it lies on a resistor's PolyRes, and the fault ``floating_metal`` of
+       ``signoff/lna_core.toml`` plants a piece of Metal2 that it must catch.
+     - ``make layout-extract``; ``floating_metal``.
+   * - J5
+     - The fT bench swept a unit at VCE 1.1 V, not at Q1's own.
+     - minor
+     - The ft bench runs the tester trim, reads Q1's VCE in the fixture (1.09 V at tt) and
+       sweeps one unit there. fT at the trimmed current is @FT@ of the peak.
+     - ``ft_near_peak``.
+   * - J6
+     - The DAC's units had little headroom where parts trim highest, so the core carried a 3%
+       supply error that the tester cannot see.
+     - moderate
+     - @J6@
+     - ``make code-sweep``.
+   * - J7
+     - The startup check passed with a dead reference.
+     - moderate
+     - The forced run must end above a quarter of the typical part's core current at the reset
+       code (2.32 mA, from the trim constants); the lowest part found there is 6.10 mA, and a
+       dead reference leaves 4.5 uA. ``tests/faults/reference_dead.patch`` leaves R1 off VDD and
+       removes the start-up pull-down MS3, in the schematic and the layout. On a copy with it,
+       ``signoff sim signoff/lna.toml startup --corner tt --samples 0`` read the row not
+       measured (forced start at 0.00452 mA, below the floor); unpatched, the row was met at tt
+       (0.0045 us) and fast_cold (0.098 us). It is not a signoff fault, to keep CI's time.
+     - ``startup`` at five corners; that recorded run.
+   * - J8
+     - A new mismatch draw left a part that could not be trimmed.
+     - serious
+     - @J8@
+     - ``make trim-yield``; ``trim_code_margin`` and ``core_after_trim`` at both crossings.
+   * - K3
+     - The wide-band row swept only the source's ground, so a lighter stabiliser could lower the
+       common ground that a test fixture may have without a row noticing.
+     - serious
+     - The wide bench adds, at every code and inductor capacitance, a case with both ports on the
+       board at the common ground that the datasheet allows a test fixture (0 nH, from ``make
+       package-sweep``). A three-port view for a user's package is not built yet.
+     - ``rollett_k_wide``.
+   * - K4
+     - The output return was written as ``rfout 0`` in 13 lines across 11 files.
+     - moderate
+     - The ports, terminations and detector live in the fixture file only, and a test reads every
+       deck and every string of the bench scripts for an element that ties RFOUT to the board or
+       writes its own supply, ground, port, source or load.
+     - ``tests/test_fixture.py``.

@@ -8,8 +8,9 @@ half of Rs, 1.07 ohm for QR and 0.20 ohm for Rse's return). It also joins the DA
 fingers into the schematic's devices. The schematic view is the xschem leaves with their
 estimated wire and plate loads and without the straps.
 
-The extracted figures are from ``signoff run signoff/lna.toml``, the schematic ones from ``make
-schematic-run`` (``signoff sim benches/schematic.toml``), on the same design. Both trim each
+The first table is the first generation's (eight Q1 units, an ideal ground in the fixture): its
+extracted figures are from that generation's ``signoff run signoff/lna.toml``, the schematic ones
+from ``make schematic-run`` (``signoff sim benches/schematic.toml``), on that design. Both trim each
 part as the tester does. The worst corner is over tt, slow_hot, slow_cold, fast_hot and
 fast_cold.
 

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met on the way, with its cause and the fix that is now in the design. Figures are
-from the schematic, from the runs named, unless a note says they are from the extracted core.
+Each failure met on the way, with its cause and the fix that was made. The notes are in the
+order met, so the early ones describe the first generation (eight Q1 units, an ideal ground in
+the fixture) in the past tense, and a later note may have replaced their fix. Figures are from the
+schematic, from the runs named, unless a note says they are from the extracted core.
 
 DAC out of headroom at slow_hot
 -------------------------------
@@ -31,8 +33,8 @@ the centre at 12.88 dB. Rf was trimmed to 290 ohm once the core was extracted.
 Noise figure at slow_hot
 ------------------------
 With Cst at 11 um, NF at 6 GHz was 5.08 dB at slow_hot, over the 5 dB limit. Rst's share at
-6 GHz was 0.23 of F - 1. Cst is now 10 um (0.17 pF) and NF is 4.89 dB there, while K at code 31,
-fast_cold stays at 1.06.
+6 GHz was 0.23 of F - 1. Cst went to 10 um (0.15 pF), which gave NF 4.89 dB there with K at
+code 31, fast_cold at 1.06. With the roll-off ladder of the second generation Cst went to 7 um.
 
 Reference without cascodes
 --------------------------

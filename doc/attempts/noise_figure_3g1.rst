@@ -1,8 +1,9 @@
 Noise figure at 3.1 GHz (stretch)
 =================================
 
-The stretch row asks for at most 4 dB at 3.1 GHz after trim at every corner. The extracted core
-gives 4.55 dB at slow_hot and 3.47 dB at tt (whole ``signoff run signoff/lna.toml``). At slow_hot
+The stretch row asks for at most 4 dB at 3.1 GHz after trim at every corner. These attempts were
+made on the first generation (eight Q1 units, an ideal ground in the fixture), whose extracted
+core gave 4.55 dB at slow_hot and 3.47 dB at tt (its whole ``signoff run signoff/lna.toml``). At slow_hot
 Q1 gives 69% of the added noise at 3.1 GHz and Rf 18% (per-device ``.noise`` of the same run), so
 the levers are Q1's base and emitter resistance and its current, and Rf.
 
@@ -49,6 +50,7 @@ emitter resistance at the same current and keeps the replica ratio.
 Result
 ------
 
-The row stays unmet on the present design, at 4.55 dB at slow_hot. Attempt 3 shows where the
-noise is, and it is the next change to make to the gain stage, together with its re-centring and
-layout.
+The row stayed unmet on the first generation, at 4.55 dB at slow_hot. The second generation took
+the emitter count instead (nine Nx = 1 units), and on the application's fixture, with the roll-off
+ladder and a lighter Cst, reads @NF3G1@ (see "The second generation on the application's
+fixture").
