@@ -237,7 +237,8 @@ le-load: setup gates layout-extract
 # which must exist first: the whole sign-off (make check), then make datasheet-runs.
 .PHONY: datasheet datasheet-runs
 
-datasheet-runs: schematic-run code-sweep crossings code-step supply-step iip3-transistor le-load
+datasheet-runs: schematic-run code-sweep operating-point package-sweep sensitivity crossings code-step supply-step iip3-transistor \
+	le-load
 
 datasheet: setup
 	$(PYTHON) -m lna.datasheet

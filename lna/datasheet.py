@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lna import measure, trim
+from lna import measure, package_sweep, sensitivity, testbench, trim, wide_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -24,14 +24,20 @@ WHOLE = ROOT / "build" / "signoff" / "lna"
 WHOLE_PROJECT = ROOT / "build" / "signoff" / "lna_project"
 SCHEMATIC = ROOT / "build" / "schematic_run"
 CROSSINGS = ROOT / "build" / "crossings"
+NETLISTS = ROOT / "build" / "netlist"
+RF_TOP = ROOT / "spice" / "lna_rf.spice"
 RECORDS = {
     "code_sweep": ROOT / "build" / "code_sweep" / "tt.md",
+    "package_sweep": ROOT / "build" / "package_sweep" / "fast_cold.md",
+    "sensitivity": ROOT / "build" / "sensitivity" / "tt.md",
     "code_step_tt": ROOT / "build" / "code_step" / "tt.txt",
     "code_step_slow_cold": ROOT / "build" / "code_step" / "slow_cold.txt",
     "supply_step": ROOT / "build" / "supply_step" / "tt.txt",
     "le_load": ROOT / "build" / "le_load" / "tt.txt",
     "iip3": ROOT / "build" / "model" / "iip3_tt.md",
 }
+OPERATING_POINTS = {name: ROOT / "build" / "operating_point" / f"{name}.txt" for name in ("tt", "slow_hot", "slow_cold")}
+CROSSING_CORNERS = ("slow_highres_hot", "fast_lowres_hot")
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
 BAND = (3.1e9, 6.0e9)
@@ -129,6 +135,156 @@ def project_limits():
 
 def corner_of(where):
     return where.split(" sample ")[0]
+
+
+# THE STAGE
+# Values are the kit's nominal ones at 27 C, worked from each device's drawn size in the leaf
+# netlists, so that no figure of the design section is typed.
+
+# Sheet resistance (ohm), width added on each side (m) and head resistance times width (ohm m)
+RESISTOR_MODELS = {"rppd": (260.0, 0.006e-6, 35e-6), "rsil": (7.0, 0.01e-6, 4.5e-6)}
+MIM_AREA = 1.5e-3  # F/m2
+MIM_EDGE = 40e-12  # F/m
+
+STAGE_DEVICES = (
+    ("lna_gain", "Rf", "feedback resistor"),
+    ("lna_gain", "Rs", "emitter resistor, before the straps"),
+    ("lna_gain", "Cin", "input DC block"),
+    ("lna_gain", "Rst", "input stabiliser"),
+    ("lna_gain", "Cst", "input stabiliser"),
+    ("lna_gain", "Rlf", "damping across Lf"),
+    ("lna_gain", "Cf", "feedback DC block"),
+    ("lna_gain", "Rsnub", "collector snubber"),
+    ("lna_gain", "Csnub", "collector snubber"),
+    ("lna_out", "Cout", "output DC block"),
+    ("lna_out", "C1", "first shunt of the roll-off ladder, on LO_A"),
+    ("lna_out", "C2", "last shunt of the roll-off ladder, on RFOUT"),
+    ("lna_bias", "Rb", "replica to the core's base"),
+    ("lna_bias", "Cdec", "replica node decoupling"),
+)
+INDUCTORS = (("L2", "collector load"), ("Lf", "series feedback"), ("Lo", "series arm of the roll-off ladder"))
+
+
+def leaf_devices(path):
+    """Instance lines of one subcircuit netlist by lower-case name: nodes, model and parameters."""
+    devices = {}
+    for line in read_text(path).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) < 2:
+            raise DatasheetError(f"{path}: unparsed instance line {line!r}")
+        params = {}
+        for word in words[1:]:
+            key, equals, value = word.partition("=")
+            if equals:
+                try:
+                    params[key.lower()] = testbench.spice_number(value)
+                except testbench.BenchError:
+                    params[key.lower()] = value
+        devices[words[0][1:].lower()] = {"nodes": plain[:-1], "model": plain[-1], "params": params}
+    if not devices:
+        raise DatasheetError(f"{path} holds no instances")
+    return devices
+
+
+def size(device, name):
+    params = device["params"]
+    if not all(isinstance(params.get(key), float) and params[key] > 0 for key in ("w", "l")):
+        raise DatasheetError(f"{name} has no drawn width and length")
+    return params["w"], params["l"]
+
+
+def resistance(device, name):
+    if device["model"] not in RESISTOR_MODELS:
+        raise DatasheetError(f"{name} is a {device['model']}, not a resistor of the kit")
+    sheet, growth, head = RESISTOR_MODELS[device["model"]]
+    width, length = size(device, name)
+    return sheet * length / (width + 2 * growth) + 2 * head / width
+
+
+def capacitance(device, name):
+    if device["model"] != "cap_cmim":
+        raise DatasheetError(f"{name} is a {device['model']}, not a MIM capacitor")
+    width, length = size(device, name)
+    return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
+
+
+def ohms(value):
+    if value >= 1e3:
+        return f"{value / 1e3:.2f} kohm"
+    return f"{value:.2f} ohm" if value < 10 else f"{value:.0f} ohm"
+
+
+def farads(value):
+    return f"{value * 1e12:.2f} pF" if value >= 1e-12 else f"{value * 1e15:.0f} fF"
+
+
+def microns(value):
+    return f"{value * 1e6:g}"
+
+
+def inductors(path=RF_TOP):
+    """lna_ind instances of lna_rf by name, in H."""
+    found = {}
+    for name, device in leaf_devices(path).items():
+        if device["model"] != "lna_ind":
+            continue
+        value = device["params"].get("l")
+        if not isinstance(value, float) or value <= 0:
+            raise DatasheetError(f"{path}: X{name} has no inductance")
+        found[name] = value
+    return found
+
+
+def replica_chain(devices, path):
+    """N of the replica's base chain, Rb1 to RbN in order."""
+    links = sorted(int(name[2:]) for name in devices if re.fullmatch(r"rb\d+", name))
+    if not links or links != list(range(1, len(links) + 1)):
+        raise DatasheetError(f"{path}: the replica's base chain is not Rb1 to RbN")
+    return len(links)
+
+
+def stage(netlists=NETLISTS, top=RF_TOP):
+    """The drawn stage: Q1's unit count, the replica's chain and each device's value."""
+    netlists = Path(netlists)
+    leaves = {leaf: leaf_devices(netlists / f"{leaf}.spice") for leaf in ("lna_gain", "lna_out", "lna_bias")}
+    try:
+        units = testbench.count_q1(read_text(netlists / "lna_gain.spice"), "schematic")
+    except testbench.BenchError as error:
+        raise DatasheetError(f"{netlists / 'lna_gain.spice'}: {error}") from None
+    chain = replica_chain(leaves["lna_bias"], netlists / "lna_bias.spice")
+
+    rows = []
+    values = {}
+    for leaf, name, role in STAGE_DEVICES:
+        device = leaves[leaf].get(name.lower())
+        if device is None:
+            raise DatasheetError(f"{netlists / (leaf + '.spice')} has no X{name}")
+        width, length = size(device, name)
+        if device["model"] == "cap_cmim":
+            value = capacitance(device, name)
+            text = farads(value)
+        else:
+            value = resistance(device, name)
+            text = ohms(value)
+        values[name] = value
+        rows.append([name, text, f"{device['model']}, {microns(width)} x {microns(length)} um", leaf, role])
+
+    coils = inductors(top)
+    for name, role in INDUCTORS:
+        if name.lower() not in coils:
+            raise DatasheetError(f"{top} has no X{name}")
+        values[name] = coils[name.lower()]
+        rows.append([name, f"{values[name] * 1e9:g} nH", "lna_ind, off the core", "lna_rf", role])
+    return {"units": units, "chain": chain, "values": values, "rows": rows}
+
+
+def stage_table(found):
+    rows = [["Q1", f"{found['units']} units", "npn13G2, Nx = 1", "lna_gain", "gain stage"],
+            ["QR", "1 unit", "npn13G2, Nx = 1", "lna_bias", f"replica, with {found['chain']} Rs and {found['chain']} Rb"]]
+    return list_table(["Device", "Value", "Drawn as", "Leaf", "Role"], rows + found["rows"])
 
 
 # FORMATTING
@@ -284,11 +440,11 @@ def noise_curves(run):
     for name in CORNERS:
         folder = Path(run) / "spec" / "noise" / name
         frequency, devices, total = measure.read_noise_contributions(folder / "noise_wide.raw")
-        for device in ("rsrc", "rload"):
+        for device in ("rsource", "rload"):
             if device not in devices:
                 raise DatasheetError(f"{folder / 'noise_wide.raw'} has no contribution of {device}")
         curves[name] = {"frequency": frequency,
-                        "nf": measure.noise_figure_db(total, devices["rsrc"], devices["rload"], T0)}
+                        "nf": measure.noise_figure_db(total, devices["rsource"], devices["rload"], T0)}
     return curves
 
 
@@ -344,7 +500,7 @@ def plot_code_sweep(path_in, path_out):
     rows = code_sweep_rows(path_in)
     codes = [row[0] for row in rows]
     figure_, axis = pyplot.subplots(figsize=(6.4, 3.4))
-    axis.plot(codes, [row[2] for row in rows], "o-", markersize=3, label="core (eight Q1)")
+    axis.plot(codes, [row[2] for row in rows], "o-", markersize=3, label="core (Q1)")
     axis.plot(codes, [row[3] for row in rows], "s-", markersize=3, label="supply")
     axis.set_xlabel("Trim code")
     axis.set_ylabel("Current (mA)")
@@ -375,18 +531,19 @@ def device_nets(netlist):
     return nets
 
 
-def device_group(name, nets):
-    """The schematic's name for one extracted device's noise source."""
+def device_group(name, nets, chain):
+    """The schematic's name for one extracted device's noise source; chain is N of the replica's Rb."""
     parts = name.split(".")
     if parts == ["rbond"]:
-        return "supply bond wire of the bench"
-    if parts[1:3] == ["xdut", "xl2"]:
-        return "L2 loss"
-    if parts[1:3] == ["xdut", "xlf"]:
-        return "Lf loss"
+        return "supply bond wire of the fixture"
+    if parts == ["rgnd"]:
+        return "ground return of the fixture"
+    coils = {"xl2": "L2 loss", "xlf": "Lf loss", "xlo": "Lo loss (ladder)"}
+    if parts[1:2] == ["xdut"] and len(parts) > 2 and parts[2] in coils:
+        return coils[parts[2]]
     instance = parts[3] if len(parts) > 3 else ""
     if instance.startswith("xgain_xq1_"):
-        return "Q1, eight units"
+        return "Q1"
     if instance.startswith("xbias_xqr"):
         return "QR"
     if re.match(r"r(strap|drop|return)_", instance):
@@ -407,9 +564,11 @@ def device_group(name, nets):
     if model == "rsil":
         return "Rse"
     if model == "rppd":
-        return "replica's base chain (8 Rb)"
+        return f"replica's base chain ({chain} Rb)"
     if model == "cap_cmim":
-        return "capacitors"
+        ladder = {frozenset({"COLL", "LO_A"}): "Cout", frozenset({"VSS", "LO_A"}): "C1 (ladder)",
+                  frozenset({"VSS", "RFOUT"}): "C2 (ladder)"}
+        return ladder.get(frozenset(pair), "other MIM capacitors")
     if model.startswith("sg13_lv_pmos") and "x" in terminals[:3]:
         return "DAC units"
     if model.startswith("sg13_lv"):
@@ -417,7 +576,7 @@ def device_group(name, nets):
     raise DatasheetError(f"noise source {name} belongs to no known device")
 
 
-def noise_shares(folder):
+def noise_shares(folder, chain):
     folder = Path(folder)
     nets = device_nets(folder / "cells.spice")
     shares = {}
@@ -427,7 +586,7 @@ def noise_shares(folder):
             share = float(record["share_of_added_noise"])
         except (KeyError, TypeError, ValueError):
             raise DatasheetError(f"{folder / 'noise_table.csv'}: unreadable record {record}") from None
-        group = device_group(record["device"], nets)
+        group = device_group(record["device"], nets, chain)
         shares.setdefault(frequency, {}).setdefault(group, 0.0)
         shares[frequency][group] += share
     if len(shares) != 2:
@@ -435,10 +594,10 @@ def noise_shares(folder):
     return shares
 
 
-def noise_table(run, worst):
+def noise_table(run, worst, chain):
     columns = []
     for name in ("tt", worst):
-        for frequency, groups in sorted(noise_shares(Path(run) / "spec" / "noise" / name).items()):
+        for frequency, groups in sorted(noise_shares(Path(run) / "spec" / "noise" / name, chain).items()):
             columns.append((f"{name}, {frequency / 1e9:.1f} GHz", groups))
     order = sorted(columns[0][1], key=lambda group: -columns[0][1][group])
     main = [group for group in order if max(column[1].get(group, 0) for column in columns) >= 0.005]
@@ -446,6 +605,137 @@ def noise_table(run, worst):
     rows.append(["all others"] + [f"{sum(share for group, share in column[1].items() if group not in main) * 100:.1f}%"
                                   for column in columns])
     return list_table(["Device"] + [column[0] for column in columns], rows)
+
+
+# GROUND, SENSITIVITY AND COLLECTOR-BASE MARGIN
+
+PACKAGE_ROW = re.compile(r"^\|\s*([0-9.]+)\s*\|\s*([0-9.]+)\s*\|\s*([0-9.]+)\s*\|$")
+
+
+def package_record(path):
+    """Least K and greatest |delta| at each common ground (nH), and the largest ground the record allows."""
+    text = read_text(path)
+    lines = [line.strip() for line in text.splitlines()]
+    header = "| Ground (nH) | K least | \\|delta\\| greatest |"
+    if header not in lines:
+        raise DatasheetError(f"{path} has no ground table")
+    start = lines.index(header)
+    if start + 1 >= len(lines) or not lines[start + 1] or not set(lines[start + 1]) <= set("|-:"):
+        raise DatasheetError(f"{path}: no separator under the ground table's header")
+    rows = {}
+    for line in lines[start + 2:]:
+        if not line:
+            break
+        match = PACKAGE_ROW.match(line)
+        if not match:
+            raise DatasheetError(f"{path}: unreadable row {line!r}")
+        ground, k, delta = (float(value) for value in match.groups())
+        if ground in rows:
+            raise DatasheetError(f"{path}: ground {ground:g} nH appears twice")
+        rows[ground] = (k, delta)
+    if not rows:
+        raise DatasheetError(f"{path}: the ground table is empty")
+
+    largest = [line for line in lines if line.startswith("largest_common_ground_nh")]
+    none = [line for line in lines if line.startswith("K is under")]
+    if len(largest) + len(none) != 1:
+        raise DatasheetError(f"{path} states no single largest common ground")
+    allowed = figure(path, "largest_common_ground_nh") if largest else None
+
+    # The stated ground must follow from the record's own table.
+    expected = package_sweep.largest_stable({ground: {"k_min": k} for ground, (k, _) in rows.items()})
+    if allowed != expected:
+        raise DatasheetError(f"{path} states {allowed} nH where its table gives {expected} nH")
+    return {"rows": rows, "largest_nh": allowed}
+
+
+def test_fixture_text(found, wide_ground=wide_bench.PACKAGE_GROUND):
+    """The sentence on the common ground a test fixture may have."""
+    largest = found["largest_nh"]
+    grounds = sorted(found["rows"])
+    if largest is None:
+        raise DatasheetError(f"no common ground from {grounds[0]:g} to {grounds[-1]:g} nH holds K at the margin, "
+                             "so the datasheet can allow a test fixture none")
+    if largest < wide_ground * 1e9 - 1e-9:
+        raise DatasheetError(f"the wide-band row runs a common ground of {wide_ground * 1e9:g} nH, above the "
+                             f"{largest:g} nH that the package sweep allows")
+    following = [ground for ground in grounds if ground > largest]
+    where = (f"K falls under the margin from {following[0]:g} nH (least K {found['rows'][following[0]][0]:.3f})"
+             if following else f"the sweep ends at {grounds[-1]:g} nH")
+    return largest, where
+
+
+def package_table(found):
+    rows = [[f"{ground:.2f}", f"{k:.3f}", f"{delta:.3f}"] for ground, (k, delta) in sorted(found["rows"].items())]
+    return list_table(["Common ground (nH)", "K, least", "\\|delta\\|, greatest"], rows)
+
+
+def sensitivity_table(path):
+    try:
+        found = sensitivity.read_table(read_text(path))
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    header = ["Case", "Code", "Core (mA)"]
+    for frequency in sensitivity.FREQUENCIES:
+        header.append(f"Change at {frequency / 1e9:g} GHz (dB)")
+    rows = []
+    for label in sensitivity.LABELS:
+        if label not in found:
+            continue
+        each = found[label]
+        cells = ["nothing moved" if label == sensitivity.BASE else label, str(each["code"]), f"{each['core_ma']:.3f}"]
+        if label == sensitivity.BASE:
+            cells += [f"{each['s21_db'][frequency]:.2f} (S21)" for frequency in sensitivity.FREQUENCIES]
+        else:
+            cells += [f"{each['change_db'][frequency]:+.2f}" for frequency in sensitivity.FREQUENCIES]
+        rows.append(cells)
+    if len(rows) < 2:
+        raise DatasheetError(f"{path} holds no moved case")
+    return list_table(header, rows)
+
+
+def collector_base(paths=None):
+    """The operating-point record whose input level forward-biases Q1's collector-base junction first."""
+    paths = paths or OPERATING_POINTS
+    records = []
+    for name, path in paths.items():
+        found = figures(path)
+        for key in ("cb_forward_input_estimate_dbm", "vcb_q1_mv", "code"):
+            if key not in found:
+                raise DatasheetError(f"{path} has no figure {key}")
+        if read_words(path, "corner") != name:
+            raise DatasheetError(f"{path} is not the record of {name}")
+        records.append({"corner": name, "view": read_words(path, "view"), "code": int(found["code"]),
+                        "vcb_mv": found["vcb_q1_mv"], "level_dbm": found["cb_forward_input_estimate_dbm"]})
+    if not records:
+        raise DatasheetError("no operating-point record is named")
+    return min(records, key=lambda record: (record["level_dbm"], record["corner"]))
+
+
+def crossing_rf_table(values):
+    """The specification's rf rows at the two trim crossings, from the project's whole run."""
+    row_limits = project_limits()
+    names = [name for name, row in row_limits.items()
+             if set(row.get("corners", [])) == set(CROSSING_CORNERS)]
+    if not names:
+        raise DatasheetError(f"{PROJECT} has no rows at the trim crossings")
+    rows = []
+    for name in names:
+        row = row_limits[name]
+        unit = row.get("unit", "")
+        cells = [f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row)]
+        for corner in CROSSING_CORNERS:
+            entries = [(where, value) for where, value in values.get(name, []) if corner_of(where) == corner]
+            if not entries:
+                raise DatasheetError(f"the project's run holds no {name} at {corner}")
+            digits = 0 if whole_numbers(entries) else digits_for(unit)
+            found = spread(entries, worst_pick(row))
+            text = (number(found["least"], digits) if found["count"] == 1
+                    else f"{number(found['least'], digits)} to {number(found['greatest'], digits)}")
+            cells.append(f"{text} {unit}".strip())
+        cells.append(status([entry for entry in values[name] if corner_of(entry[0]) in CROSSING_CORNERS], row))
+        rows.append(cells)
+    return list_table(["Row", "Limit"] + list(CROSSING_CORNERS) + ["Status"], rows, widths=[40, 14, 14, 14, 10])
 
 
 # TRIM, CROSSINGS, STEPS
@@ -679,36 +969,73 @@ def between(text, begin, end, table):
     return f"{head}{begin}\n{table}\n{end}{tail}"
 
 
-def write_readme(results):
+def readme_text(results):
     text = between(read_text(README), RESULTS_BEGIN, RESULTS_END, results)
     text = between(text, PROJECT_BEGIN, PROJECT_END, project_markdown(spec_values(WHOLE_PROJECT)))
     text = between(text, TIMING_BEGIN, TIMING_END, timing_markdown())
-    README.write_text(between(text, TIMES_BEGIN, TIMES_END, bench_times_markdown(WHOLE)))
+    return between(text, TIMES_BEGIN, TIMES_END, bench_times_markdown(WHOLE))
 
 
 # DATASHEET
 
 def blocks():
-    extracted = spec_values(WHOLE)
-    schematic = spec_values(SCHEMATIC)
-    noise_worst = max(extracted["noise_figure"], key=lambda entry: entry[1])[0]
-    return {
-        "ELECTRICAL": electrical_table(extracted, schematic),
-        "PROJECT_ROWS": project_table(spec_values(WHOLE_PROJECT)),
-        "NOISE_TABLE": noise_table(WHOLE, corner_of(noise_worst)),
-        "NOISE_WORST": corner_of(noise_worst),
-        "TRIM_CONSTANTS": trim_constants_table(),
-        "CODE_SWEEP": code_sweep_table(RECORDS["code_sweep"]),
-        "CROSSINGS": crossings_table(CROSSINGS),
-        "STEPS": steps_table(),
-        "TIMING": timing_table(),
-        "MODEL": model_table(WHOLE),
-        "IIP3_RECORD": iip3_record_table(RECORDS["iip3"]),
-        "LE_LOAD": le_load_table(RECORDS["le_load"]),
-        "LE_LOAD_CODES": read_words(RECORDS["le_load"], "codes"),
-        "LE_LOAD_TONE": f"{figure(RECORDS['le_load'], 'tone_dbm'):g}",
-        "PENDING": pending_rows(),
-    }, readme_results(extracted, schematic)
+    """Every value of the template, and the README's results; every missing or garbled run is named at once."""
+    found, failures = {}, []
+
+    def take(keys, make):
+        try:
+            made = make()
+        except DatasheetError as error:
+            failures.append(str(error))
+            return
+        found.update(zip(keys, made) if len(keys) > 1 else [(keys[0], made)])
+
+    def design():
+        drawn = stage()
+        return (stage_table(drawn), str(drawn["units"]), str(drawn["chain"]),
+                *(f"{drawn['values'][name] * 1e9:g}" for name, _ in INDUCTORS))
+
+    def noise():
+        extracted = spec_values(WHOLE)
+        worst = corner_of(max(extracted["noise_figure"], key=lambda entry: entry[1])[0])
+        return noise_table(WHOLE, worst, stage()["chain"]), worst
+
+    def ground():
+        largest, where = test_fixture_text(package_record(RECORDS["package_sweep"]))
+        in_use = testbench.fixture_parameter("lgnd") * 1e9
+        return (f"{in_use:g}", f"{testbench.fixture_parameter('lbond') * 1e9:g}", f"{largest:g}", where,
+                ", ".join(f"{ground * 1e9:g}" for ground in wide_bench.GROUNDS),
+                package_table(package_record(RECORDS["package_sweep"])))
+
+    def junction():
+        worst = collector_base()
+        return (worst["corner"], str(worst["code"]), f"{worst['vcb_mv']:.0f}", f"{worst['level_dbm']:.1f}",
+                worst["view"])
+
+    take(["STAGE", "Q1_UNITS", "CHAIN", "L2_NH", "LF_NH", "LO_NH"], design)
+    take(["ELECTRICAL"], lambda: electrical_table(spec_values(WHOLE), spec_values(SCHEMATIC)))
+    take(["PROJECT_ROWS"], lambda: project_table(spec_values(WHOLE_PROJECT)))
+    take(["CROSSING_RF"], lambda: crossing_rf_table(spec_values(WHOLE_PROJECT)))
+    take(["NOISE_TABLE", "NOISE_WORST"], noise)
+    take(["GROUND_IN_USE", "SUPPLY_BOND", "FIXTURE_GROUND", "FIXTURE_BEYOND", "WIDE_GROUNDS", "PACKAGE_SWEEP"],
+         ground)
+    take(["SENSITIVITY"], lambda: sensitivity_table(RECORDS["sensitivity"]))
+    take(["CB_CORNER", "CB_CODE", "CB_VCB", "CB_LEVEL", "CB_VIEW"], junction)
+    take(["TRIM_CONSTANTS"], trim_constants_table)
+    take(["CODE_SWEEP"], lambda: code_sweep_table(RECORDS["code_sweep"]))
+    take(["CROSSINGS"], lambda: crossings_table(CROSSINGS))
+    take(["STEPS"], steps_table)
+    take(["TIMING"], timing_table)
+    take(["MODEL"], lambda: model_table(WHOLE))
+    take(["IIP3_RECORD"], lambda: iip3_record_table(RECORDS["iip3"]))
+    take(["LE_LOAD", "LE_LOAD_CODES", "LE_LOAD_TONE"],
+         lambda: (le_load_table(RECORDS["le_load"]), read_words(RECORDS["le_load"], "codes"),
+                  f"{figure(RECORDS['le_load'], 'tone_dbm'):g}"))
+    take(["PENDING"], pending_rows)
+    take(["README"], lambda: readme_results(spec_values(WHOLE), spec_values(SCHEMATIC)))
+    if failures:
+        raise DatasheetError("\n".join(failures))
+    return found, found.pop("README")
 
 
 def fill(template, values):
@@ -727,13 +1054,16 @@ def main(argv=None):
     parser.add_argument("--plots-only", action="store_true")
     arguments = parser.parse_args(argv)
 
+    if not arguments.plots_only:
+        values, results = blocks()
+        sheet = fill(read_text(TEMPLATE), values)
+        readme = readme_text(results)
     plot_curves(WHOLE, ROOT / "doc" / "datasheet_curves.png")
     plot_code_sweep(RECORDS["code_sweep"], ROOT / "doc" / "datasheet_code_sweep.png")
     if arguments.plots_only:
         return
-    values, results = blocks()
-    DATASHEET.write_text(fill(read_text(TEMPLATE), values))
-    write_readme(results)
+    DATASHEET.write_text(sheet)
+    README.write_text(readme)
 
 
 if __name__ == "__main__":

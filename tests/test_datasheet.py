@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -64,23 +65,229 @@ def test_code_sweep_missing_code_fails():
         datasheet.code_sweep_rows(CASES / "datasheet_code_sweep_short.md")
 
 
+# THE STAGE FROM ITS NETLISTS
+
+STAGE = CASES / "datasheet_stage"
+
+
+def test_stage_known_answer():
+    found = datasheet.stage(STAGE, STAGE / "lna_rf.spice")
+    assert (found["units"], found["chain"]) == (3, 3)
+    values = found["values"]
+
+    # Resistances from an operating point of the kit's own models at 27 C
+    assert values["Rf"] == pytest.approx(338.68, abs=0.01)
+    assert values["Rs"] == pytest.approx(1.9968, abs=1e-4)
+    assert values["Rb"] == pytest.approx(1097.67, abs=0.01)
+    assert values["Rlf"] == pytest.approx(138.38, abs=0.01)
+
+    # 1.5 fF/um2 and 40 aF/um of edge
+    assert values["Cst"] == pytest.approx(74.62e-15, rel=1e-4)
+    assert values["C2"] == pytest.approx(12.9**2 * 1.5e-15 + 4 * 12.9 * 40e-18, rel=1e-9)
+    assert (values["L2"], values["Lf"], values["Lo"]) == pytest.approx((3.5e-9, 3e-9, 2.1e-9))
+    table = datasheet.stage_table(found)
+    assert "     - 3 units" in table and "replica, with 3 Rs and 3 Rb" in table
+    assert "   * - Rf\n     - 339 ohm\n     - rppd, 2 x 2.35 um" in table
+
+
+def copy_stage(tmp_path):
+    for path in STAGE.iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    return tmp_path
+
+
+def test_stage_missing_device_fails(tmp_path):
+    folder = copy_stage(tmp_path)
+    out = folder / "lna_out.spice"
+    out.write_text(out.read_text().replace("XC2 VSS RFOUT", "XC9 VSS RFOUT"))
+    with pytest.raises(datasheet.DatasheetError, match="no XC2"):
+        datasheet.stage(folder, folder / "lna_rf.spice")
+
+
+def test_stage_missing_inductor_and_leaf_fail(tmp_path):
+    folder = copy_stage(tmp_path)
+    top = folder / "lna_rf.spice"
+    top.write_text(top.read_text().replace("XLo LO_A RFOUT VSS lna_ind l=2.1n\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no XLo"):
+        datasheet.stage(folder, top)
+    (folder / "lna_bias.spice").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        datasheet.stage(folder, top)
+
+
+def test_stage_broken_chain_and_size_fail(tmp_path):
+    folder = copy_stage(tmp_path)
+    bias = folder / "lna_bias.spice"
+    bias.write_text(bias.read_text().replace("XRb2 ", "XRb7 "))
+    with pytest.raises(datasheet.DatasheetError, match="Rb1 to RbN"):
+        datasheet.stage(folder, folder / "lna_rf.spice")
+    folder = copy_stage(tmp_path)
+    gain = folder / "lna_gain.spice"
+    gain.write_text(gain.read_text().replace("XRf BASE LF_B VSS rppd w=2e-6 l=2.35e-6", "XRf BASE LF_B VSS rppd w=2e-6"))
+    with pytest.raises(datasheet.DatasheetError, match="Rf has no drawn width"):
+        datasheet.stage(folder, folder / "lna_rf.spice")
+
+
 # NOISE SOURCES BY THEIR NETS
 
 def test_device_group_by_nets():
     nets = datasheet.device_nets(CASES / "datasheet_cells.spice")
-    assert datasheet.device_group("n.xdut.xcore.x1700.nr1", nets) == "Rf"
-    assert datasheet.device_group("n.xdut.xcore.x1748.nr1", nets) == "Rst"
-    assert datasheet.device_group("n.xdut.xcore.x2.nsg13_lv_pmos", nets) == "DAC units"
-    assert datasheet.device_group("q.xdut.xcore.xgain_xq1_7.qnpn13g2", nets) == "Q1, eight units"
-    assert datasheet.device_group("r.xdut.xl2.r1", nets) == "L2 loss"
+    assert datasheet.device_group("n.xdut.xcore.x1700.nr1", nets, 9) == "Rf"
+    assert datasheet.device_group("n.xdut.xcore.x1748.nr1", nets, 9) == "Rst"
+    assert datasheet.device_group("n.xdut.xcore.x2.nsg13_lv_pmos", nets, 9) == "DAC units"
+    assert datasheet.device_group("q.xdut.xcore.xgain_xq1_7.qnpn13g2", nets, 9) == "Q1"
+    assert datasheet.device_group("r.xdut.xl2.r1", nets, 9) == "L2 loss"
+    assert datasheet.device_group("r.xdut.xlo.r1", nets, 9) == "Lo loss (ladder)"
+    assert datasheet.device_group("rgnd", nets, 9) == "ground return of the fixture"
+
+
+def test_device_group_ladder_and_replica_chain():
+    nets = datasheet.device_nets(CASES / "datasheet_cells.spice")
+    assert datasheet.device_group("r.xdut.xcore.x30.r1", nets, 9) == "C1 (ladder)"
+    assert datasheet.device_group("r.xdut.xcore.x2219.r1", nets, 9) == "C2 (ladder)"
+    assert datasheet.device_group("r.xdut.xcore.x217.r1", nets, 9) == "Cout"
+    assert datasheet.device_group("r.xdut.xcore.x4.r1", nets, 9) == "other MIM capacitors"
+    assert datasheet.device_group("n.xdut.xcore.x1280.nr1", nets, 9) == "replica's base chain (9 Rb)"
+    assert datasheet.device_group("n.xdut.xcore.x1280.nr1", nets, 7) == "replica's base chain (7 Rb)"
 
 
 def test_device_group_unknown_fails():
     nets = datasheet.device_nets(CASES / "datasheet_cells.spice")
     with pytest.raises(datasheet.DatasheetError, match="no known device"):
-        datasheet.device_group("n.xdut.xcore.x9.nr1", nets)
+        datasheet.device_group("n.xdut.xcore.x9.nr1", nets, 9)
     with pytest.raises(datasheet.DatasheetError, match="no known device"):
-        datasheet.device_group("n.xdut.xcore.x404.nr1", nets)
+        datasheet.device_group("n.xdut.xcore.x404.nr1", nets, 9)
+    with pytest.raises(datasheet.DatasheetError, match="no known device"):
+        datasheet.device_group("rprobe", nets, 9)
+
+
+# GROUND OF A TEST FIXTURE
+
+def test_package_record_known_answer():
+    found = datasheet.package_record(CASES / "datasheet_package.md")
+    assert found["largest_nh"] == 0.0
+    assert found["rows"][0.01] == (1.0417, 0.9502)
+    largest, beyond = datasheet.test_fixture_text(found, wide_ground=0.0)
+    assert largest == 0.0
+    assert beyond == "K falls under the margin from 0.01 nH (least K 1.042)"
+
+
+def test_package_record_garbled_or_inconsistent_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="unreadable row"):
+        datasheet.package_record(CASES / "datasheet_package_garbled.md")
+    with pytest.raises(datasheet.DatasheetError, match="where its table gives 0.0 nH"):
+        datasheet.package_record(CASES / "datasheet_package_stated_wrong.md")
+    with pytest.raises(datasheet.DatasheetError, match="no single largest"):
+        datasheet.package_record(CASES / "datasheet_package_unstated.md")
+    with pytest.raises(datasheet.DatasheetError, match="no ground table"):
+        datasheet.package_record(CASES / "datasheet_command.log")
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        datasheet.package_record(tmp_path / "absent.md")
+
+
+def test_test_fixture_without_a_stable_ground_fails():
+    found = datasheet.package_record(CASES / "datasheet_package_none.md")
+    assert found["largest_nh"] is None
+    with pytest.raises(datasheet.DatasheetError, match="none"):
+        datasheet.test_fixture_text(found)
+
+
+def test_wide_row_above_the_allowed_ground_fails():
+    found = datasheet.package_record(CASES / "datasheet_package.md")
+    with pytest.raises(datasheet.DatasheetError, match="wide-band row"):
+        datasheet.test_fixture_text(found, wide_ground=0.02e-9)
+
+
+# SENSITIVITY
+
+def test_sensitivity_table_known_answer():
+    table = datasheet.sensitivity_table(CASES / "datasheet_sensitivity.md")
+    assert "   * - nothing moved\n     - 16\n     - 9.012\n     - 11.20 (S21)\n     - 13.00 (S21)" in table
+    assert "   * - HBT wcs\n     - 17\n     - 9.001\n     - -0.60\n     - -0.63\n     - -0.20" in table
+    assert table.index("HBT wcs") < table.index("85 C")
+
+
+def test_sensitivity_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="unparsed table line"):
+        datasheet.sensitivity_table(CASES / "datasheet_sensitivity_garbled.md")
+    with pytest.raises(datasheet.DatasheetError, match="no sensitivity table header"):
+        datasheet.sensitivity_table(CASES / "datasheet_package.md")
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        datasheet.sensitivity_table(tmp_path / "absent.md")
+
+
+# COLLECTOR-BASE MARGIN
+
+def op_records(**swap):
+    paths = {name: CASES / f"datasheet_op_{name}.txt" for name in ("tt", "slow_hot", "slow_cold")}
+    paths.update(swap)
+    return paths
+
+
+def test_collector_base_worst_both_orders():
+    paths = op_records()
+    for order in (paths, dict(reversed(list(paths.items())))):
+        worst = datasheet.collector_base(order)
+        assert (worst["corner"], worst["code"], worst["level_dbm"]) == ("slow_hot", 10, -4.6)
+        assert (worst["vcb_mv"], worst["view"]) == (91.3, "extracted")
+
+
+def test_collector_base_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        datasheet.collector_base(op_records(slow_cold=tmp_path / "slow_cold.txt"))
+    with pytest.raises(datasheet.DatasheetError, match="no figure cb_forward_input_estimate_dbm"):
+        datasheet.collector_base(op_records(slow_hot=CASES / "datasheet_op_garbled.txt"))
+    with pytest.raises(datasheet.DatasheetError, match="no figure cb_forward_input_estimate_dbm"):
+        datasheet.collector_base(op_records(slow_cold=CASES / "datasheet_op_short.txt"))
+    with pytest.raises(datasheet.DatasheetError, match="not the record of slow_cold"):
+        datasheet.collector_base(op_records(slow_cold=CASES / "datasheet_op_tt.txt"))
+
+
+# RF ROWS AT THE TRIM CROSSINGS
+
+def crossing_values(order=1):
+    values = {
+        "crossing_s21_band": [("slow_highres_hot", 11.84), ("fast_lowres_hot", 12.61)],
+        "crossing_s11_band": [("slow_highres_hot", -11.08), ("fast_lowres_hot", -13.2)],
+        "crossing_rollett_k": [("slow_highres_hot", 1.198), ("fast_lowres_hot", 1.071)],
+        "crossing_rollett_delta": [("slow_highres_hot", 0.941), ("fast_lowres_hot", 0.96)],
+        "crossing_s21_4g5_trimmed": [("slow_highres_hot sample 1", 12.21), ("slow_highres_hot sample 2", 12.44),
+                                     ("fast_lowres_hot sample 1", 14.6), ("fast_lowres_hot sample 2", 13.9)],
+        "s21_band_margin": [("tt", 12.3)],
+    }
+    return {name: entries[::order] for name, entries in values.items()}
+
+
+def test_crossing_rf_table_both_orders():
+    for order in (1, -1):
+        table = datasheet.crossing_rf_table(crossing_values(order))
+        assert "(``crossing_s21_band``)\n     - >= 10 dB\n     - 11.84 dB\n     - 12.61 dB\n     - met" in table
+        assert "     - 12.21 to 12.44 dB\n     - 13.90 to 14.60 dB\n     - missed, 1 of 4 outside" in table
+        assert "s21_band_margin" not in table
+
+
+def test_crossing_rf_table_missing_corner_fails():
+    values = crossing_values()
+    values["crossing_rollett_k"] = values["crossing_rollett_k"][:1]
+    with pytest.raises(datasheet.DatasheetError, match="no crossing_rollett_k at fast_lowres_hot"):
+        datasheet.crossing_rf_table(values)
+
+
+# TEMPLATE AND README
+
+def test_template_holds_no_fixed_unit_count():
+    template = datasheet.read_text(datasheet.TEMPLATE)
+    assert "@Q1_UNITS@" in template and "@CHAIN@" in template
+    assert not re.search(r"\b\d+ x npn13G2|\beight\b|\bnine\b", template)
+
+
+def test_readme_has_every_marker():
+    text = datasheet.read_text(datasheet.README)
+    for begin, end in ((datasheet.RESULTS_BEGIN, datasheet.RESULTS_END), (datasheet.PROJECT_BEGIN, datasheet.PROJECT_END),
+                       (datasheet.TIMING_BEGIN, datasheet.TIMING_END), (datasheet.TIMES_BEGIN, datasheet.TIMES_END)):
+        assert text.count(begin) == 1 and text.count(end) == 1
+        assert text.index(begin) < text.index(end)
+    assert "First generation" not in text
 
 
 # TEMPLATE

@@ -40,15 +40,25 @@ a 1 nH, 0.2 ohm bond wire (`benches/fixture.inc`). The IP needs a ground of 0.1 
 fixture's supply wire, that is ten or more VSS pads bonded in parallel (more where the wires
 couple), or a grounded paddle with down-bonds. One VDD pad with its 1 nH wire is enough.
 
+A test chip with both ports on the board shares the ground between the source and the load, and
+there the stage tolerates no common ground: the ports' grounds must land on the chip. The
+datasheet states this from `make package-sweep` (K at least 1.05 to 100 GHz at fast_cold, code 31),
+and the wide-band row keeps one case with both ports on the board at that common ground.
+
 ## Results
 
-The second-generation figures below are from one whole `signoff run` of `signoff/lna.toml` and of
+The figures below are from one whole `signoff run` of `signoff/lna.toml` and of
 `signoff/lna_project.toml` on the present design (extracted core with its emitter straps, `make
-layout-extract`, in the fixture with its 0.1 nH ground return), after the tester trim. The worst
-corner is the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold; rows with samples take 10
-fixed-seed mismatch samples at each. `signoff/lna.toml` ends SIGNOFF PASS, with its three planted
-faults caught.
+layout-extract`, in the application's fixture with its 0.1 nH ground return), after the tester
+trim. The worst corner is the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold; rows with
+samples take 10 fixed-seed mismatch samples at each. `signoff/lna.toml` ends SIGNOFF PASS, with
+its three planted faults caught.
 
+The tables between the markers are written by `make datasheet` from those runs, with the
+schematic column from `make schematic-run`. Until it is next run on the final design they hold
+the figures of the same whole runs as summarised by hand, without the schematic column.
+
+<!-- results: written by make datasheet -->
 | Figure | Limit | Extracted, tt | Extracted, all corners | Status |
 |---|---|---|---|---|
 | S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.36 dB | 11.20 dB, slow_hot | met |
@@ -66,10 +76,12 @@ faults caught.
 | Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | | -0.04 dBm, fast_cold | met (stretch) |
 | Trim register: Icarus bench failures, unknown outputs, route violations | 0 | 0, 0, 0 | | met |
 | Trim register: worst setup and hold slack, slow and fast, 5% derate | >= 0 ns | 9.97, 0.13 ns | | met |
+<!-- end of results -->
 
 The project's own rows, from the whole run of `signoff/lna_project.toml` (SIGNOFF OPEN, every
 row that fails is in `signoff/pending`):
 
+<!-- project results: written by make datasheet -->
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Code picked by the production procedure, at five corners and both trim crossings | >= 2, <= 29 | 2 to 28 over 50 values | met |
@@ -83,38 +95,9 @@ row that fails is in `signoff/pending`):
 | S21 least margin | >= 11.5 dB | 11.20 dB, slow_hot | missed |
 | The rf rows at slow_highres_hot and fast_lowres_hot (the two trim crossings) | as the locked rows | all met | met |
 | Replica current loaded through the trim register against lna_rf at the same code | <= 0.5 % | 0.0001 % | met |
+<!-- end of project results -->
 
-The attempts on the missed rows are in `doc/attempts/`. The tables of the first generation
-follow. They are written by `make datasheet` from that generation's runs (eight units, ideal
-ground in the fixture) and have not been made again for the second generation, and neither has
-`doc/datasheet.rst` (listed in `signoff/pending`).
-
-### First generation
-
-<!-- results: written by make datasheet -->
-| Figure | Limit | Extracted, tt | Extracted, all corners | Schematic, all corners | Status | Bench |
-|---|---|---|---|---|---|---|
-| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.39 dB, tt | 11.23 dB, slow_hot | 11.39 dB, slow_hot | met | rf |
-| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -11.73 dB, tt | -11.43 dB, fast_hot | -11.90 dB, fast_hot | met | rf |
-| Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | >= 1 | 1.145, tt | 1.116, fast_cold | 1.109, fast_cold | met | rf |
-| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | <= 1 | 0.956, tt | 0.966, fast_cold | 0.966, fast_cold | met | rf |
-| S21 at 4.5 GHz after trim, every corner under mismatch | >= 11.5, <= 14.5 dB | 12.91 to 13.17 dB over 10 values | 11.73 to 14.35 dB over 50 values | 11.78 to 14.39 dB over 50 values | met | rf |
-| S21 at 4.5 GHz at the mid code, before trim: the spread that trim removes | >= 11.5, <= 14.5 dB (stretch) | 12.77 to 13.39 dB over 10 values | 11.79 to 14.43 dB over 50 values | 12.06 to 14.45 dB over 50 values | met (stretch) | rf |
-| Core current over replica current, error against the drawn ratio | none (stretch) | -13.81 to 8.89 % over 10 values | -15.96 to 12.97 % over 50 values | -6.74 to 11.12 % over 50 values | printed | rf |
-| Supply current after trim, from a settled transient | <= 12.5 mA | 10.11 mA, tt | 10.11 mA, tt | 10.14 mA, tt | met | rf |
-| Noise figure from .noise, greatest from 3.1 to 6 GHz, after trim, source at 290 K | <= 5 dB | 3.80 dB, tt | 4.93 dB, slow_hot | 4.82 dB, slow_hot | met | noise |
-| Noise figure from .noise at 3.1 GHz, after trim, source at 290 K | <= 4 dB (stretch) | 3.47 dB, tt | 4.55 dB, slow_hot | 4.48 dB, slow_hot | missed, 1 of 5 outside (stretch) | noise |
-| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 13.09 dB, tt | 13.09 dB, tt | 13.25 dB, tt | met | pulse |
-| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 13.09 dB, tt | 12.02 dB, slow_hot | 12.19 dB, slow_hot | met | pulse |
-| Core current within 5% of final after the end of a supply ramp from 0 V, the slower of 10 us and 1 ms ramps | <= 5 us | 0 us, tt | 0.052 us, fast_cold | 0.096 us, fast_cold | met | startup |
-| Verilog-A model against transistors, \|S21\| difference at 4.5 GHz, worst of codes 0, 16, 31 and the trimmed code | <= 0.5 dB | 0.08 dB, tt | 0.10 dB, fast_hot | not in that run | met | model |
-| Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | 2.19 dBm, tt | 0.30 dBm, fast_cold | not in that run | met (stretch) | model |
-| Failed checks of the self-checking trim register bench in Icarus | <= 0 | 0, tt | 0, tt | not in that run | met | logic |
-| Outputs unknown after reset in Icarus | <= 0 | 0, tt | 0, tt | not in that run | met | logic |
-| Routing and DRC violations of the trim register after the stock OpenROAD flow | <= 0 | 0, tt | 0, tt | not in that run | met | flow |
-| Worst setup slack at the slow and fast corners with a 5% derate | >= 0 ns | 9.97 ns, tt | 9.97 ns, tt | not in that run | met | flow |
-| Worst hold slack at the slow and fast corners with a 5% derate | >= 0 ns | 0.13 ns, tt | 0.13 ns, tt | not in that run | met | flow |
-<!-- end of results -->
+The attempts on the missed rows are in `doc/attempts/`.
 
 The mismatch draws follow the netlist's device order, so the extracted and the schematic runs
 meet different samples under the same seeds. The drawn core alone has its own configuration,
@@ -130,23 +113,7 @@ generation's margin rows and the trim load through the register. It also runs th
 two trim crossings: slow_highres_hot (ss MOS, worst-case HBT and MIM, high rppd, 85 C, 1.08 V),
 whose parts trim to the top of the range and leave the DAC units the least headroom, and
 fast_lowres_hot (ff MOS, best-case HBT and MIM, low rppd, 85 C, 1.32 V), whose parts trim to the
-bottom. The first generation's rows of that configuration, from its own whole run (ideal ground,
-before the ground sweep and the new rows):
-
-<!-- project results: written by make datasheet -->
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| Code picked by the production procedure, two codes left at each end of 0..31 | >= 2, <= 29 | 4 to 28 over 40 values | met |
-| Core current at 27 C and 1.2 V at the trimmed code, off 9.0 mA in steps of the code | >= -1, <= 1 | -1.728 to 0.979 over 40 values | missed, 3 of 40 outside |
-| Rollett K, least from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, inductor capacitance x0.5, 1, 2 | >= 1 | 1.113, fast_cold | met |
-| Rollett \|delta\|, greatest from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, inductor capacitance x0.5, 1, 2 | <= 1 | 0.966, fast_cold | met |
-| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 11.84 dB, slow_highres_hot | met |
-| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -11.08 dB, slow_highres_hot | met |
-| Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | >= 1 | 1.198, slow_highres_hot | met |
-| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | <= 1 | 0.941, slow_highres_hot | met |
-| S21 at 4.5 GHz after trim, under mismatch | >= 11.5, <= 14.5 dB | 12.21 to 12.44 dB over 10 values | met |
-| Replica current with codes 1, 2, 4, 8 and 16 loaded through the trim register against lna_rf at the same code, worst difference | <= 0.5 % | 0.00 %, slow_cold | met |
-<!-- end of project results -->
+bottom.
 
 Rows still open, with their best figures, are in `signoff/pending`.
 
@@ -182,24 +149,24 @@ these limits.
 ### Bench times
 
 One run of each bench at tt on one thread, from the file times of its folder in the second
-generation's whole runs: rf 12.4 s, noise 5.6 s, pulse 37.0 s, startup 65.0 s, model 110.1 s,
-logic 0.1 s, flow 55.4 s, wide 21.5 s and ft 6.0 s. The whole `signoff run` of
-`signoff/lna.toml` took 11.1 minutes of wall time and 44 core-minutes on 8 cores,
-`signoff/lna_project.toml` 6.0 minutes and 38 core-minutes, and `signoff/lna_core.toml` about
-1 minute. The last whole `.ci/run` on a clean clone, with the builds and the tests, took 20.8
-minutes of wall time and 83 core-minutes, over the 16 minutes planned. The table
-below is the first generation's, with the budgets of that plan.
+generation's whole runs: wide 21.5 s and ft 6.0 s, and the benches of `signoff/lna.toml` in the
+table below against their budgets. The whole `signoff run` of `signoff/lna.toml` took 11.1
+minutes of wall time and 44 core-minutes on 8 cores, `signoff/lna_project.toml` 6.0 minutes and
+38 core-minutes, and `signoff/lna_core.toml` about 1 minute. The last whole `.ci/run` on a clean
+clone, with the builds and the tests, took 20.8 minutes of wall time and 83 core-minutes, over
+the 16 minutes planned. `make datasheet` writes the table from the whole run of
+`signoff/lna.toml`.
 
 <!-- bench times: written by make datasheet -->
 | Bench | Time | Budget |
 |---|---:|---:|
-| rf | 10.9 s | 40 s |
-| noise | 4.3 s | 20 s |
-| pulse | 22.1 s | 120 s |
-| startup | 42.9 s | 60 s |
-| model | 72.6 s | 300 s |
+| rf | 12.4 s | 40 s |
+| noise | 5.6 s | 20 s |
+| pulse | 37.0 s | 120 s |
+| startup | 65.0 s | 60 s |
+| model | 110.1 s | 300 s |
 | logic | 0.1 s | 60 s |
-| flow | 48.2 s | 600 s |
+| flow | 55.4 s | 600 s |
 <!-- end of bench times -->
 
 ## Use
@@ -249,6 +216,8 @@ Other targets:
 | `make ft` | fT of one npn13G2 unit against current at tt, and at the trimmed current per emitter |
 | `make mirror-error` | nominal mirror error at the trimmed code per view, and its drift at -20 and 85 C |
 | `make bond-sweep` | the rf bench at tt and fast_cold with the supply bond from 0.5 to 2 nH |
+| `make package-sweep` | K and \|delta\| at fast_cold, code 31, with both ports on the board and the common ground from 0 to 0.1 nH |
+| `make sensitivity` | S21 after trim at tt with one corner parameter moved at a time |
 | `make window-30` | S21 at 4.5 GHz over 30 fixed-seed samples at slow_hot and fast_cold |
 | `make host-lines` | rewrites `benches/host.inc`, the RST_N, SCK, SDI and LE drivers of the decks |
 | `make code-step` | a code step from 15 to 16 on lna_rf at tt and slow_cold |
