@@ -616,6 +616,9 @@ def package_record(path):
     """Least K and greatest |delta| at each common ground (nH), and the largest ground the record allows."""
     text = read_text(path)
     lines = [line.strip() for line in text.splitlines()]
+    title = re.match(r"^# Common ground of a test chip at (\w+), code (\d+)$", lines[0] if lines else "")
+    if not title:
+        raise DatasheetError(f"{path} does not begin with the sweep's corner and code")
     header = "| Ground (nH) | K least | \\|delta\\| greatest |"
     if header not in lines:
         raise DatasheetError(f"{path} has no ground table")
@@ -646,10 +649,10 @@ def package_record(path):
     expected = package_sweep.largest_stable({ground: {"k_min": k} for ground, (k, _) in rows.items()})
     if allowed != expected:
         raise DatasheetError(f"{path} states {allowed} nH where its table gives {expected} nH")
-    return {"rows": rows, "largest_nh": allowed}
+    return {"rows": rows, "largest_nh": allowed, "corner": title.group(1), "code": int(title.group(2))}
 
 
-def test_fixture_text(found, wide_ground=wide_bench.PACKAGE_GROUND):
+def fixture_ground(found, wide_ground=wide_bench.PACKAGE_GROUND):
     """The sentence on the common ground a test fixture may have."""
     largest = found["largest_nh"]
     grounds = sorted(found["rows"])
@@ -1001,11 +1004,12 @@ def blocks():
         return noise_table(WHOLE, worst, stage()["chain"]), worst
 
     def ground():
-        largest, where = test_fixture_text(package_record(RECORDS["package_sweep"]))
-        in_use = testbench.fixture_parameter("lgnd") * 1e9
-        return (f"{in_use:g}", f"{testbench.fixture_parameter('lbond') * 1e9:g}", f"{largest:g}", where,
-                ", ".join(f"{ground * 1e9:g}" for ground in wide_bench.GROUNDS),
-                package_table(package_record(RECORDS["package_sweep"])))
+        record = package_record(RECORDS["package_sweep"])
+        largest, where = fixture_ground(record)
+        grounds = [f"{ground * 1e9:g}" for ground in wide_bench.GROUNDS]
+        return (f"{testbench.fixture_parameter('lgnd') * 1e9:g}", f"{testbench.fixture_parameter('lbond') * 1e9:g}",
+                f"{largest:g}", where, ", ".join(grounds[:-1]) + f" and {grounds[-1]}", package_table(record),
+                record["corner"], str(record["code"]), f"{package_sweep.K_MARGIN:g}")
 
     def junction():
         worst = collector_base()
@@ -1017,8 +1021,8 @@ def blocks():
     take(["PROJECT_ROWS"], lambda: project_table(spec_values(WHOLE_PROJECT)))
     take(["CROSSING_RF"], lambda: crossing_rf_table(spec_values(WHOLE_PROJECT)))
     take(["NOISE_TABLE", "NOISE_WORST"], noise)
-    take(["GROUND_IN_USE", "SUPPLY_BOND", "FIXTURE_GROUND", "FIXTURE_BEYOND", "WIDE_GROUNDS", "PACKAGE_SWEEP"],
-         ground)
+    take(["GROUND_IN_USE", "SUPPLY_BOND", "FIXTURE_GROUND", "FIXTURE_BEYOND", "WIDE_GROUNDS", "PACKAGE_SWEEP",
+          "PACKAGE_CORNER", "PACKAGE_CODE", "PACKAGE_MARGIN"], ground)
     take(["SENSITIVITY"], lambda: sensitivity_table(RECORDS["sensitivity"]))
     take(["CB_CORNER", "CB_CODE", "CB_VCB", "CB_LEVEL", "CB_VIEW"], junction)
     take(["TRIM_CONSTANTS"], trim_constants_table)

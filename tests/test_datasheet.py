@@ -167,7 +167,8 @@ def test_package_record_known_answer():
     found = datasheet.package_record(CASES / "datasheet_package.md")
     assert found["largest_nh"] == 0.0
     assert found["rows"][0.01] == (1.0417, 0.9502)
-    largest, beyond = datasheet.test_fixture_text(found, wide_ground=0.0)
+    assert (found["corner"], found["code"]) == ("fast_cold", 31)
+    largest, beyond = datasheet.fixture_ground(found, wide_ground=0.0)
     assert largest == 0.0
     assert beyond == "K falls under the margin from 0.01 nH (least K 1.042)"
 
@@ -179,7 +180,7 @@ def test_package_record_garbled_or_inconsistent_fails(tmp_path):
         datasheet.package_record(CASES / "datasheet_package_stated_wrong.md")
     with pytest.raises(datasheet.DatasheetError, match="no single largest"):
         datasheet.package_record(CASES / "datasheet_package_unstated.md")
-    with pytest.raises(datasheet.DatasheetError, match="no ground table"):
+    with pytest.raises(datasheet.DatasheetError, match="corner and code"):
         datasheet.package_record(CASES / "datasheet_command.log")
     with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
         datasheet.package_record(tmp_path / "absent.md")
@@ -189,13 +190,13 @@ def test_test_fixture_without_a_stable_ground_fails():
     found = datasheet.package_record(CASES / "datasheet_package_none.md")
     assert found["largest_nh"] is None
     with pytest.raises(datasheet.DatasheetError, match="none"):
-        datasheet.test_fixture_text(found)
+        datasheet.fixture_ground(found)
 
 
 def test_wide_row_above_the_allowed_ground_fails():
     found = datasheet.package_record(CASES / "datasheet_package.md")
     with pytest.raises(datasheet.DatasheetError, match="wide-band row"):
-        datasheet.test_fixture_text(found, wide_ground=0.02e-9)
+        datasheet.fixture_ground(found, wide_ground=0.02e-9)
 
 
 # SENSITIVITY
