@@ -665,7 +665,9 @@ def fixture_ground(found, wide_ground=wide_bench.PACKAGE_GROUND):
     following = [ground for ground in grounds if ground > largest]
     where = (f"K falls under the margin from {following[0]:g} nH (least K {found['rows'][following[0]][0]:.3f})"
              if following else f"the sweep ends at {grounds[-1]:g} nH")
-    return largest, where
+    rule = ("A test fixture may have no common ground, so the ports' grounds must land on the chip." if largest == 0
+            else f"A test fixture may have at most {largest:g} nH of common ground.")
+    return rule, where
 
 
 def package_table(found):
@@ -1005,10 +1007,10 @@ def blocks():
 
     def ground():
         record = package_record(RECORDS["package_sweep"])
-        largest, where = fixture_ground(record)
+        rule, where = fixture_ground(record)
         grounds = [f"{ground * 1e9:g}" for ground in wide_bench.GROUNDS]
         return (f"{testbench.fixture_parameter('lgnd') * 1e9:g}", f"{testbench.fixture_parameter('lbond') * 1e9:g}",
-                f"{largest:g}", where, ", ".join(grounds[:-1]) + f" and {grounds[-1]}", package_table(record),
+                rule, where, ", ".join(grounds[:-1]) + f" and {grounds[-1]}", package_table(record),
                 record["corner"], str(record["code"]), f"{package_sweep.K_MARGIN:g}")
 
     def junction():
@@ -1021,7 +1023,7 @@ def blocks():
     take(["PROJECT_ROWS"], lambda: project_table(spec_values(WHOLE_PROJECT)))
     take(["CROSSING_RF"], lambda: crossing_rf_table(spec_values(WHOLE_PROJECT)))
     take(["NOISE_TABLE", "NOISE_WORST"], noise)
-    take(["GROUND_IN_USE", "SUPPLY_BOND", "FIXTURE_GROUND", "FIXTURE_BEYOND", "WIDE_GROUNDS", "PACKAGE_SWEEP",
+    take(["GROUND_IN_USE", "SUPPLY_BOND", "FIXTURE_RULE", "FIXTURE_BEYOND", "WIDE_GROUNDS", "PACKAGE_SWEEP",
           "PACKAGE_CORNER", "PACKAGE_CODE", "PACKAGE_MARGIN"], ground)
     take(["SENSITIVITY"], lambda: sensitivity_table(RECORDS["sensitivity"]))
     take(["CB_CORNER", "CB_CODE", "CB_VCB", "CB_LEVEL", "CB_VIEW"], junction)

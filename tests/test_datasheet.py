@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lna import datasheet
+from lna import datasheet, package_sweep
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -168,9 +168,21 @@ def test_package_record_known_answer():
     assert found["largest_nh"] == 0.0
     assert found["rows"][0.01] == (1.0417, 0.9502)
     assert (found["corner"], found["code"]) == ("fast_cold", 31)
-    largest, beyond = datasheet.fixture_ground(found, wide_ground=0.0)
-    assert largest == 0.0
+    rule, beyond = datasheet.fixture_ground(found, wide_ground=0.0)
+    assert rule == "A test fixture may have no common ground, so the ports' grounds must land on the chip."
     assert beyond == "K falls under the margin from 0.01 nH (least K 1.042)"
+
+
+def test_fixture_ground_with_an_allowance(tmp_path):
+    record = tmp_path / "fast_cold.md"
+    record.write_text(package_sweep.table("fast_cold", 31, {0.0: {"k_min": 1.08, "delta_max": 0.9},
+                                                             0.01e-9: {"k_min": 1.06, "delta_max": 0.9},
+                                                             0.02e-9: {"k_min": 1.01, "delta_max": 0.9}}))
+    found = datasheet.package_record(record)
+    assert found["largest_nh"] == 0.01
+    rule, beyond = datasheet.fixture_ground(found, wide_ground=0.01e-9)
+    assert rule == "A test fixture may have at most 0.01 nH of common ground."
+    assert beyond == "K falls under the margin from 0.02 nH (least K 1.010)"
 
 
 def test_package_record_garbled_or_inconsistent_fails(tmp_path):
