@@ -1040,7 +1040,7 @@ def blocks():
     take(["PENDING"], pending_rows)
     take(["README"], lambda: readme_results(spec_values(WHOLE), spec_values(SCHEMATIC)))
     if failures:
-        raise DatasheetError("\n".join(failures))
+        raise DatasheetError("\n".join(dict.fromkeys(failures)))
     return found, found.pop("README")
 
 
