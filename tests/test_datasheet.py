@@ -334,3 +334,16 @@ def test_iip3_record_known_answer_and_garbled():
     assert "   * - tt\n     - 11\n     - 2.33\n     - 2.11\n     - -0.22" in table
     with pytest.raises(datasheet.DatasheetError, match="unreadable row"):
         datasheet.iip3_record_table(CASES / "datasheet_iip3_garbled.md")
+
+
+def test_blocks_name_every_missing_run(tmp_path, monkeypatch):
+    for name in ("WHOLE", "WHOLE_PROJECT", "SCHEMATIC", "CROSSINGS"):
+        monkeypatch.setattr(datasheet, name, tmp_path / name.lower())
+    monkeypatch.setattr(datasheet, "RECORDS", {key: tmp_path / f"{key}.txt" for key in datasheet.RECORDS})
+    monkeypatch.setattr(datasheet, "OPERATING_POINTS", {"slow_hot": tmp_path / "slow_hot.txt"})
+    with pytest.raises(datasheet.DatasheetError) as error:
+        datasheet.blocks()
+    text = str(error.value)
+    for key in ("package_sweep", "sensitivity", "le_load", "slow_hot"):
+        assert f"{tmp_path / key}.txt cannot be read" in text
+    assert text.count(f"{tmp_path / 'whole' / 'spec' / 'values.csv'} cannot be read") == 1
