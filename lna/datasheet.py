@@ -1015,8 +1015,9 @@ def blocks():
 
     def junction():
         worst = collector_base()
+        names = list(OPERATING_POINTS)
         return (worst["corner"], str(worst["code"]), f"{worst['vcb_mv']:.0f}", f"{worst['level_dbm']:.1f}",
-                worst["view"])
+                worst["view"], ", ".join(names[:-1]) + f" and {names[-1]}")
 
     take(["STAGE", "Q1_UNITS", "CHAIN", "L2_NH", "LF_NH", "LO_NH"], design)
     take(["ELECTRICAL"], lambda: electrical_table(spec_values(WHOLE), spec_values(SCHEMATIC)))
@@ -1026,7 +1027,7 @@ def blocks():
     take(["GROUND_IN_USE", "SUPPLY_BOND", "FIXTURE_RULE", "FIXTURE_BEYOND", "WIDE_GROUNDS", "PACKAGE_SWEEP",
           "PACKAGE_CORNER", "PACKAGE_CODE", "PACKAGE_MARGIN"], ground)
     take(["SENSITIVITY"], lambda: sensitivity_table(RECORDS["sensitivity"]))
-    take(["CB_CORNER", "CB_CODE", "CB_VCB", "CB_LEVEL", "CB_VIEW"], junction)
+    take(["CB_CORNER", "CB_CODE", "CB_VCB", "CB_LEVEL", "CB_VIEW", "CB_CORNERS"], junction)
     take(["TRIM_CONSTANTS"], trim_constants_table)
     take(["CODE_SWEEP"], lambda: code_sweep_table(RECORDS["code_sweep"]))
     take(["CROSSINGS"], lambda: crossings_table(CROSSINGS))
