@@ -609,7 +609,8 @@ def noise_table(run, worst, chain):
 
 # GROUND, SENSITIVITY AND COLLECTOR-BASE MARGIN
 
-PACKAGE_ROW = re.compile(r"^\|\s*([0-9.]+)\s*\|\s*([0-9.]+)\s*\|\s*([0-9.]+)\s*\|$")
+# K of an unstable case can be negative, so its column takes a sign
+PACKAGE_ROW = re.compile(r"^\|\s*(\d+\.\d+)\s*\|\s*(-?\d+\.\d+)\s*\|\s*(\d+\.\d+)\s*\|$")
 
 
 def package_record(path):

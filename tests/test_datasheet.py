@@ -177,9 +177,11 @@ def test_fixture_ground_with_an_allowance(tmp_path):
     record = tmp_path / "fast_cold.md"
     record.write_text(package_sweep.table("fast_cold", 31, {0.0: {"k_min": 1.08, "delta_max": 0.9},
                                                              0.01e-9: {"k_min": 1.06, "delta_max": 0.9},
-                                                             0.02e-9: {"k_min": 1.01, "delta_max": 0.9}}))
+                                                             0.02e-9: {"k_min": 1.01, "delta_max": 0.9},
+                                                             0.03e-9: {"k_min": -0.04, "delta_max": 0.9}}))
     found = datasheet.package_record(record)
     assert found["largest_nh"] == 0.01
+    assert found["rows"][0.03] == (-0.04, 0.9)
     rule, beyond = datasheet.fixture_ground(found, wide_ground=0.01e-9)
     assert rule == "A test fixture may have at most 0.01 nH of common ground."
     assert beyond == "K falls under the margin from 0.02 nH (least K 1.010)"
