@@ -594,6 +594,14 @@ def noise_shares(folder, chain):
     return shares
 
 
+def worst_corner(entries):
+    """Corner of the greatest value; a tie goes to the first corner in name order."""
+    if not entries:
+        raise DatasheetError("the whole run holds no noise_figure values")
+    greatest = max(value for _, value in entries)
+    return min(corner_of(where) for where, value in entries if value == greatest)
+
+
 def noise_table(run, worst, chain):
     columns = []
     for name in ("tt", worst):
@@ -1003,7 +1011,7 @@ def blocks():
 
     def noise():
         extracted = spec_values(WHOLE)
-        worst = corner_of(max(extracted["noise_figure"], key=lambda entry: entry[1])[0])
+        worst = worst_corner(extracted.get("noise_figure", []))
         return noise_table(WHOLE, worst, stage()["chain"]), worst
 
     def ground():

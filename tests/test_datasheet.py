@@ -161,6 +161,15 @@ def test_device_group_unknown_fails():
         datasheet.device_group("rprobe", nets, 9)
 
 
+def test_noise_worst_corner_both_orders():
+    entries = [("tt", 3.58), ("slow_hot", 4.66), ("slow_cold", 4.41), ("fast_hot", 4.66)]
+    for order in (entries, entries[::-1]):
+        assert datasheet.worst_corner(order) == "fast_hot"
+    assert datasheet.worst_corner(entries[:3][::-1]) == "slow_hot"
+    with pytest.raises(datasheet.DatasheetError, match="no noise_figure"):
+        datasheet.worst_corner([])
+
+
 # GROUND OF A TEST FIXTURE
 
 def test_package_record_known_answer():
