@@ -133,6 +133,14 @@ def project_limits():
     return {row["name"]: row for row in table["spec"]}
 
 
+def complete(values, row_limits, run):
+    """A whole run's values, failing where a row of its configuration has none (the row errored)."""
+    missing = [name for name in row_limits if name not in values]
+    if missing:
+        raise DatasheetError(f"{run} holds no value of {', '.join(missing)}: see that run's log")
+    return values
+
+
 def corner_of(where):
     return where.split(" sample ")[0]
 
@@ -985,7 +993,8 @@ def between(text, begin, end, table):
 
 def readme_text(results):
     text = between(read_text(README), RESULTS_BEGIN, RESULTS_END, results)
-    text = between(text, PROJECT_BEGIN, PROJECT_END, project_markdown(spec_values(WHOLE_PROJECT)))
+    project = complete(spec_values(WHOLE_PROJECT), project_limits(), WHOLE_PROJECT)
+    text = between(text, PROJECT_BEGIN, PROJECT_END, project_markdown(project))
     text = between(text, TIMING_BEGIN, TIMING_END, timing_markdown())
     return between(text, TIMES_BEGIN, TIMES_END, bench_times_markdown(WHOLE))
 
@@ -1004,13 +1013,19 @@ def blocks():
             return
         found.update(zip(keys, made) if len(keys) > 1 else [(keys[0], made)])
 
+    def whole():
+        return complete(spec_values(WHOLE), limits(), WHOLE)
+
+    def whole_project():
+        return complete(spec_values(WHOLE_PROJECT), project_limits(), WHOLE_PROJECT)
+
     def design():
         drawn = stage()
         return (stage_table(drawn), str(drawn["units"]), str(drawn["chain"]),
                 *(f"{drawn['values'][name] * 1e9:g}" for name, _ in INDUCTORS))
 
     def noise():
-        extracted = spec_values(WHOLE)
+        extracted = whole()
         worst = worst_corner(extracted.get("noise_figure", []))
         return noise_table(WHOLE, worst, stage()["chain"]), worst
 
@@ -1029,9 +1044,9 @@ def blocks():
                 worst["view"], ", ".join(names[:-1]) + f" and {names[-1]}")
 
     take(["STAGE", "Q1_UNITS", "CHAIN", "L2_NH", "LF_NH", "LO_NH"], design)
-    take(["ELECTRICAL"], lambda: electrical_table(spec_values(WHOLE), spec_values(SCHEMATIC)))
-    take(["PROJECT_ROWS"], lambda: project_table(spec_values(WHOLE_PROJECT)))
-    take(["CROSSING_RF"], lambda: crossing_rf_table(spec_values(WHOLE_PROJECT)))
+    take(["ELECTRICAL"], lambda: electrical_table(whole(), spec_values(SCHEMATIC)))
+    take(["PROJECT_ROWS"], lambda: project_table(whole_project()))
+    take(["CROSSING_RF"], lambda: crossing_rf_table(whole_project()))
     take(["NOISE_TABLE", "NOISE_WORST"], noise)
     take(["GROUND_IN_USE", "SUPPLY_BOND", "FIXTURE_RULE", "FIXTURE_BEYOND", "WIDE_GROUNDS", "PACKAGE_SWEEP",
           "PACKAGE_CORNER", "PACKAGE_CODE", "PACKAGE_MARGIN"], ground)
@@ -1048,7 +1063,7 @@ def blocks():
          lambda: (le_load_table(RECORDS["le_load"]), read_words(RECORDS["le_load"], "codes"),
                   f"{figure(RECORDS['le_load'], 'tone_dbm'):g}"))
     take(["PENDING"], pending_rows)
-    take(["README"], lambda: readme_results(spec_values(WHOLE), spec_values(SCHEMATIC)))
+    take(["README"], lambda: readme_results(whole(), spec_values(SCHEMATIC)))
     if failures:
         raise DatasheetError("\n".join(dict.fromkeys(failures)))
     return found, found.pop("README")

@@ -45,6 +45,14 @@ def test_spread_worst_of_an_upper_bound_and_sample_median():
         assert found["typical"] == 3.5
 
 
+def test_complete_run_and_an_errored_row():
+    limits = {"s21_band": {}, "noise_figure": {}}
+    values = {"s21_band": [("tt", 12.4)], "noise_figure": [("tt", 3.6)]}
+    assert datasheet.complete(values, limits, "run") is values
+    with pytest.raises(datasheet.DatasheetError, match="run holds no value of noise_figure"):
+        datasheet.complete({"s21_band": [("tt", 12.4)]}, limits, "run")
+
+
 def test_limit_text():
     assert datasheet.limit_text({"min": 11.5, "max": 14.5, "unit": "dB"}) == ">= 11.5, <= 14.5 dB"
     assert datasheet.limit_text({"max": 0.5, "unit": "dB", "stretch": True}) == "<= 0.5 dB (stretch)"
