@@ -72,9 +72,20 @@ def read_text(path):
         raise DatasheetError(f"{path} cannot be read ({error.strerror}): run the target that makes it") from None
 
 
+class Figures(dict):
+    """The figures of one log; asking for one it lacks names the log."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def __missing__(self, name):
+        raise DatasheetError(f"{self.path} has no figure {name}")
+
+
 def figures(path):
     """name = number lines of a log; a line with '=' that is not such a pair fails."""
-    found = {}
+    found = Figures(path)
     for line in read_text(path).splitlines():
         match = FIGURE_LINE.match(line)
         if not match:

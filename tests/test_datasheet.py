@@ -23,6 +23,8 @@ def test_figures_not_finite_fails():
 def test_figure_missing_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no figure k_min"):
         datasheet.figure(CASES / "datasheet_command.log", "k_min")
+    with pytest.raises(datasheet.DatasheetError, match="no figure card_a1"):
+        datasheet.figures(CASES / "datasheet_command.log")["card_a1"]
     with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
         datasheet.figures(tmp_path / "absent.log")
 
