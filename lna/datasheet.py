@@ -318,6 +318,13 @@ def digits_for(unit):
     return 3 if unit in ("", "us") else 2
 
 
+def capital(text):
+    """A row's description as the start of a sentence; a symbol such as fT keeps its case."""
+    if len(text) > 1 and text[1].isupper():
+        return text
+    return text[:1].upper() + text[1:]
+
+
 def limit_text(row):
     unit = row.get("unit", "")
     parts = []
@@ -417,7 +424,7 @@ def electrical_table(extracted, schematic):
     rows = []
     for (name, row, found), (_, _, plain) in zip(electrical_rows(extracted, row_limits, names),
                                                  electrical_rows(schematic, row_limits, names)):
-        cells = [f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row)]
+        cells = [f"{capital(row['about'])} (``{name}``)", limit_text(row)]
         cells += ([found["least"], found["typical"] or "", found["greatest"], found["worst_where"],
                    status(extracted[name], row)] if found else ["not run", "", "", "", ""])
         cells += ([plain["least"], plain["typical"] or "", plain["greatest"]] if plain
@@ -431,7 +438,7 @@ def project_table(values):
     header = ["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Worst at", "Status"]
     rows = []
     for name, row, found in electrical_rows(values, row_limits, [name for name in row_limits if name in values]):
-        rows.append([f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row),
+        rows.append([f"{capital(row['about'])} (``{name}``)", limit_text(row),
                      found["least"], found["typical"] or "", found["greatest"], found["worst_where"],
                      status(values[name], row)])
     return list_table(header, rows, widths=[36, 12, 8, 8, 8, 14, 10])
@@ -756,7 +763,7 @@ def crossing_rf_table(values):
     for name in names:
         row = row_limits[name]
         unit = row.get("unit", "")
-        cells = [f"{row['about'][0].upper()}{row['about'][1:]} (``{name}``)", limit_text(row)]
+        cells = [f"{capital(row['about'])} (``{name}``)", limit_text(row)]
         for corner in CROSSING_CORNERS:
             entries = [(where, value) for where, value in values.get(name, []) if corner_of(where) == corner]
             if not entries:
@@ -961,7 +968,7 @@ def readme_results(extracted, schematic):
         unit = row.get("unit", "")
         entries = extracted[name]
         typical = [(where, value) for where, value in entries if corner_of(where) == "tt"]
-        rows.append([cell(row["about"][0].upper() + row["about"][1:]), limit_text(row), summary_text(typical, row),
+        rows.append([cell(capital(row["about"])), limit_text(row), summary_text(typical, row),
                      summary_text(entries, row), summary_text(schematic.get(name, []), row), status(entries, row),
                      row["figure"].split(".")[0]])
     return markdown_table(header, rows)
@@ -973,7 +980,7 @@ def project_markdown(values):
     for name, row in row_limits.items():
         if name not in values:
             continue
-        rows.append([cell(row["about"][0].upper() + row["about"][1:]), limit_text(row),
+        rows.append([cell(capital(row["about"])), limit_text(row),
                      summary_text(values[name], row), status(values[name], row)])
     return markdown_table(["Row", "Limit", "Result", "Status"], rows)
 

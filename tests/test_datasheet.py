@@ -55,6 +55,11 @@ def test_complete_run_and_an_errored_row():
         datasheet.complete({"s21_band": [("tt", 12.4)]}, limits, "run")
 
 
+def test_capital_keeps_symbols():
+    assert datasheet.capital("fT at the trimmed core current") == "fT at the trimmed core current"
+    assert datasheet.capital("noise figure from .noise") == "Noise figure from .noise"
+
+
 def test_limit_text():
     assert datasheet.limit_text({"min": 11.5, "max": 14.5, "unit": "dB"}) == ">= 11.5, <= 14.5 dB"
     assert datasheet.limit_text({"max": 0.5, "unit": "dB", "stretch": True}) == "<= 0.5 dB (stretch)"
