@@ -97,6 +97,31 @@ bond-sweep: setup netlist layout-extract
 	$(call record,$(PYTHON) -m lna.bond_sweep --corner tt,build/bond_sweep/tt.md)
 	$(call record,$(PYTHON) -m lna.bond_sweep --corner fast_cold,build/bond_sweep/fast_cold.md)
 
+# TRIM UNDER MISMATCH
+# The tester trim at both crossings over fixed-seed samples, and the share of each device group's
+# draws in the tester reading, each from its own signoff run and recorded as a table.
+.PHONY: trim-yield mismatch-share
+
+CROSSINGS := slow_highres_hot,fast_lowres_hot
+YIELD_SAMPLES := 200
+SHARE_SAMPLES := 40
+JOBS ?= 3
+
+trim-yield: setup netlist layout-extract
+	mkdir -p build/trim_yield
+	signoff sim benches/trim_yield.toml trim --corner $(CROSSINGS) --samples $(YIELD_SAMPLES) -j $(JOBS) \
+		--out build/trim_yield/run > build/trim_yield/run.log
+	$(call record,$(PYTHON) -m lna.trim_yield --record build/trim_yield/run --corner $(CROSSINGS) \
+		--samples $(YIELD_SAMPLES),build/trim_yield/table.md)
+
+mismatch-share: setup netlist layout-extract
+	mkdir -p build/trim_yield
+	signoff sim benches/trim_yield.toml share --corner $(CROSSINGS) --samples $(SHARE_SAMPLES) -j $(JOBS) \
+		--out build/trim_yield/share > build/trim_yield/share.log
+	$(call record,$(PYTHON) -m lna.mismatch_share --record build/trim_yield/share --corner $(CROSSINGS) \
+		--samples $(SHARE_SAMPLES),build/trim_yield/share.md)
+	$(call record,$(PYTHON) -m lna.mismatch_share --process,build/trim_yield/process.md)
+
 # RUNS FOR THE DOCUMENTS
 # The schematic with its estimated loads at the five corners, and the crossings on the drawn core.
 .PHONY: schematic-run crossings window-30

@@ -91,6 +91,11 @@ def standalone_corner(folder, name="tt", temp=None, vdd=None, view="extracted"):
 
     view is the drawn core as extracted, or the schematic leaves with their estimated wire loads.
     """
+    return corner_setup(folder, name, corner_table(name), temp, vdd, view)
+
+
+def corner_table(name):
+    """A configured corner's process, res, cap, hbt, temp and vdd."""
     corners = {}
     for path in CORNER_FILES:
         try:
@@ -99,7 +104,11 @@ def standalone_corner(folder, name="tt", temp=None, vdd=None, view="extracted"):
             raise BenchError(f"cannot read the corners of {path}: {error}") from error
     if name not in corners:
         raise BenchError(f"no corner {name} in {', '.join(str(path) for path in CORNER_FILES)}")
-    corner = corners[name]
+    return corners[name]
+
+
+def corner_setup(folder, name, corner, temp=None, vdd=None, view="extracted"):
+    """Header and core netlist of a corner given by its process, res, cap, hbt, temp and vdd, without mismatch."""
     process = corner["process"]
     sections = (("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
                 ("cornerRES.lib", f"res_{corner.get('res', 'typ')}"), ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}"),

@@ -121,15 +121,27 @@ def mean_reading(readings):
 
 # PROCEDURE
 
-def trim(readings, constants=None):
-    constants = load_constants(constants)
-    reading = mean_reading(readings)
-
+def _exact(reading, constants):
     # Exact rational arithmetic keeps round-half-up honest at a half code.
     process = Fraction(reading) / Fraction(constants.idd_reset_ma)
     fixed = Fraction(constants.fixed_units)
     units = fixed + constants.reset_code
     exact = Fraction(constants.target_core_ma) * units / (Fraction(constants.core_reset_ma) * process) - fixed
+    return process, exact
+
+
+def exact_code(readings, constants=None):
+    """Unrounded code for the readings, also where it falls outside the range."""
+    constants = load_constants(constants)
+    return float(_exact(mean_reading(readings), constants)[1])
+
+
+def trim(readings, constants=None):
+    constants = load_constants(constants)
+    reading = mean_reading(readings)
+    process, exact = _exact(reading, constants)
+    fixed = Fraction(constants.fixed_units)
+    units = fixed + constants.reset_code
     code = math.floor(exact + Fraction(1, 2))
 
     if not 0 <= code <= constants.top_code:
