@@ -123,19 +123,25 @@ def spread(values):
 
 
 def shares(readings):
-    """Each group's variance over that of every draw at once, from readings by configuration."""
+    """Each group's sigma (% of its mean) and its share of the groups' summed variance.
+
+    The sigma with every draw at once comes back beside the groups' root sum square, as a check
+    that the groups are independent.
+    """
     if "all" not in readings:
         raise BenchError("no readings with every draw on")
     mean, total = spread(readings["all"])
     if total <= 0:
         raise BenchError("the readings with every draw on do not spread")
-    rows = {}
+    sigmas = {}
     for group in GROUPS:
         if group not in readings:
             raise BenchError(f"no readings of {group}")
         group_mean, sigma = spread(readings[group])
-        rows[group] = (sigma / group_mean * 100, (sigma / total) ** 2 * 100)
-    return mean, total / mean * 100, rows
+        sigmas[group] = sigma / group_mean * 100
+    summed = math.fsum(value**2 for value in sigmas.values())
+    rows = {group: (sigma, sigma**2 / summed * 100) for group, sigma in sigmas.items()}
+    return mean, total / mean * 100, math.sqrt(summed), rows
 
 
 # BENCH
@@ -182,14 +188,14 @@ def record(folder, corners, samples):
                 if key not in figures:
                     raise BenchError(f"{run}: no {key}")
                 readings.setdefault(configuration, []).append(figures[key])
-        mean, total, rows = shares(readings)
-        lines.append(f"{name}: reading {mean:.3f} mA, sigma {total:.2f} % with every draw, {samples} samples")
+        mean, total, summed, rows = shares(readings)
+        lines.append(f"{name}, {samples} samples: reading {mean:.3f} mA, sigma {total:.2f} % with every draw "
+                     f"at once, {summed:.2f} % as the root sum square of the groups")
         lines.append("")
         lines.append("| Group with its draws alone | Sigma of the reading | Share of the variance |")
         lines.append("|---|---:|---:|")
         for group, (sigma, share) in rows.items():
             lines.append(f"| {group} | {sigma:.2f} % | {share:.1f} % |")
-        lines.append(f"| sum of the groups | | {math.fsum(share for _, share in rows.values()):.1f} % |")
         lines.append("")
     return "\n".join(lines)
 

@@ -79,10 +79,14 @@ def readings():
 
 
 def test_shares_known_answer():
-    mean, total, rows = shares(readings())
+    spread = readings()
+    spread["q1"] = [9.4, 10.0, 10.6]
+    mean, total, summed, rows = shares(spread)
     assert mean == 10.0 and total == pytest.approx(10.0)
+    assert summed == pytest.approx(10.0)
     assert rows["replica"] == pytest.approx((8.0, 64.0))
-    assert rows["q1"] == (0.0, 0.0)
+    assert rows["q1"] == pytest.approx((6.0, 36.0))
+    assert rows["dac"] == (0.0, 0.0)
 
 
 def test_shares_same_in_both_orders():
