@@ -157,13 +157,14 @@ def bench():
 
     # Each configuration simulates its own copy of the cells, so the product's netlist is never touched.
     # A device with mm_ok=0 takes no draw and moves the draws of every device after it, so each
-    # group is run with its draws alone rather than left out of the whole.
+    # group is run with its draws alone rather than left out of the whole. The reading is the settled
+    # transient's, as in lna.trim_yield.
     for configuration in ("all",) + GROUPS:
         folder = env["dir"] / configuration
         folder.mkdir(exist_ok=True)
         copy = folder / "cells.spice"
         copy.write_text(keep_only(text, groups, None if configuration == "all" else configuration))
-        reading = tester_currents({**env, "netlist": copy}, folder, RESET_CODE, "tester")["idd"] * 1e3
+        reading = tester_currents({**env, "netlist": copy}, folder, RESET_CODE, "tester", op=False)["idd"] * 1e3
         print(f"reading_{configuration}_ma = {reading:.5f}", flush=True)
 
 

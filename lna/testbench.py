@@ -288,10 +288,11 @@ def replica(env):
     return f"@q.xdut.xcore.{inner(env, 'bias', 'xqr')}.qnpn13g2[ic]"
 
 
-def settle_control(env, voltages=None, saves=()):
+def settle_control(env, voltages=None, saves=(), op=True):
     """Ramp from 0 V and measure the idle currents, then solve the operating point for comparison.
 
-    voltages maps a measure name to a node voltage averaged over the same settled window.
+    voltages maps a measure name to a node voltage averaged over the same settled window. op=False
+    leaves the operating point out, for a run whose currents feed no small-signal analysis.
     """
     voltages = voltages or {}
     window = (SETTLE_END - 2e-6, SETTLE_END - 1e-6, SETTLE_END)
@@ -305,12 +306,12 @@ meas tran idd_early avg i(vsup) from={window[0]} to={window[1]}
 meas tran idd_tran avg i(vsup) from={window[1]} to={window[2]}
 meas tran core_tran avg {CORE} from={window[1]} to={window[2]}
 meas tran replica_tran avg {replica(env)} from={window[1]} to={window[2]}
-{extra}op
+{extra}""" + (f"""op
 let idd_op = i(vsup)
 let core_op = {" + ".join(units)}
 let replica_op = {replica(env)}
 print idd_op core_op replica_op
-"""
+""" if op else "")
 
 
 # RUNNING
@@ -376,17 +377,23 @@ def values(log, names):
     return found
 
 
-def idle(log):
+def idle(log, op=True):
     """Supply, core and replica currents (A) of a settled transient, checked against the operating point."""
-    found = values(log, ["idd_early", "idd_tran", "core_tran", "replica_tran", "idd_op", "core_op", "replica_op"])
+    names = ["idd_early", "idd_tran", "core_tran", "replica_tran"]
+    found = values(log, names + (["idd_op", "core_op", "replica_op"] if op else []))
     idd, core, replica = -found["idd_tran"], found["core_tran"], found["replica_tran"]
     if abs(found["idd_early"] - found["idd_tran"]) > SETTLED_DRIFT * abs(found["idd_tran"]):
         raise BenchError(f"supply current still moving at {SETTLE_END * 1e6:g} us "
                          f"({-found['idd_early'] * 1e3:.4f} then {idd * 1e3:.4f} mA)")
-    for label, tran, op in (("supply", idd, -found["idd_op"]), ("core", core, found["core_op"]),
-                            ("replica", replica, found["replica_op"])):
-        if tran <= 0 or abs(op - tran) > OP_AGREEMENT * tran:
-            raise BenchError(f"{label} current of the operating point {op * 1e3:.4f} mA differs from "
+    if not op:
+        for label, tran in (("supply", idd), ("core", core), ("replica", replica)):
+            if tran <= 0:
+                raise BenchError(f"{label} current of the settled transient is {tran * 1e3:.4f} mA")
+        return {"idd": idd, "core": core, "replica": replica}
+    for label, tran, solved in (("supply", idd, -found["idd_op"]), ("core", core, found["core_op"]),
+                                ("replica", replica, found["replica_op"])):
+        if tran <= 0 or abs(solved - tran) > OP_AGREEMENT * tran:
+            raise BenchError(f"{label} current of the operating point {solved * 1e3:.4f} mA differs from "
                              f"the settled transient {tran * 1e3:.4f} mA by more than 1%")
     return {"idd": idd, "core": core, "replica": replica}
 
@@ -409,18 +416,18 @@ def terminated_currents(env, code, name):
 
 # TESTER TRIM
 
-def tester_currents(env, folder, code, name):
+def tester_currents(env, folder, code, name, op=True):
     """Settled currents at 27 C and 1.2 V with the corner's process and this sample's mismatch."""
     deck = "\n".join([
         f"* tester condition at code {code}",
         preamble(env, temp=TESTER_TEMP, vdd=TESTER_VDD),
         fixture(code),
         ".control",
-        settle_control(env),
+        settle_control(env, op=op),
         ".endc",
         ".end",
     ])
-    return idle(run(deck, folder, name))
+    return idle(run(deck, folder, name), op)
 
 
 def tester_trim(env, folder):

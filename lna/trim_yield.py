@@ -167,7 +167,11 @@ def bench():
 
     env = corner()
     constants = trim.load_constants()
-    reading_ma = tester_currents(env, env["dir"], RESET_CODE, "tester")["idd"] * 1e3
+
+    # The readings are taken from the settled transients alone. The operating point that other benches
+    # compare with them guards small-signal runs, which this bench has none of, and for some draws it
+    # lands on the reference's dead state (slow_highres_hot, sample 50).
+    reading_ma = tester_currents(env, env["dir"], RESET_CODE, "tester", op=False)["idd"] * 1e3
     print(f"tester_idd_ma = {reading_ma:.4f}")
     print(f"trim_exact_code = {trim.exact_code(reading_ma, constants):.4f}")
     try:
@@ -180,7 +184,7 @@ def bench():
     print("trim_rejected = 0")
     print(f"trim_code = {result.code}")
 
-    core_ma = tester_currents(env, env["dir"], result.code, "tester_trimmed")["core"] * 1e3
+    core_ma = tester_currents(env, env["dir"], result.code, "tester_trimmed", op=False)["core"] * 1e3
     print(f"core_tester_ma = {core_ma:.4f}")
     print(f"trim_error_lsb = {steps_off_target(core_ma, result.code, constants):.4f}")
 

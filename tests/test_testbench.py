@@ -65,3 +65,35 @@ def test_unknown_netlist_fails(tmp_path):
         view_of(path)
     with pytest.raises(BenchError, match="cannot read"):
         view_of(tmp_path / "absent.spice")
+
+
+# SETTLED CURRENTS
+
+SETTLED = """idd_early = -1.0126e-02
+idd_tran = -1.0126e-02
+core_tran = 8.977e-03
+replica_tran = 1.063e-03
+"""
+
+
+def test_settled_transient_alone_known_answer():
+    from lna.testbench import idle
+
+    currents = idle(SETTLED, op=False)
+    assert currents == {"idd": 1.0126e-02, "core": 8.977e-03, "replica": 1.063e-03}
+
+
+def test_operating_point_still_asked_by_default():
+    from lna.testbench import BenchError, idle
+
+    with pytest.raises(BenchError, match="idd_op"):
+        idle(SETTLED)
+    with pytest.raises(BenchError, match="differs"):
+        idle(SETTLED + "idd_op = 2.2e-09\ncore_op = -1.3e-14\nreplica_op = 1.0e-12\n")
+
+
+def test_dead_transient_fails_without_operating_point():
+    from lna.testbench import BenchError, idle
+
+    with pytest.raises(BenchError, match="core current"):
+        idle(SETTLED.replace("core_tran = 8.977e-03", "core_tran = -1e-14"), op=False)
