@@ -12,7 +12,7 @@ Xdut vdd vss rfin rfout rst_n sck sdi le kobuwb_lna
 * Bench-only kick that drags the reference's PMOS gate line down during the ramp, so the first run
 * shows the conducting state whatever the start-up branch does. The line is a net of lna_core, so
 * the schematic and the flat extraction spell it alike.
-Ikick xdut.xrf.xcore.iref_gate 0 pwl(0 0 1u 20u 10u 20u 11u 0)
+Ikick xdut.xrf.xcore.iref_gate 0 pwl(0 0 1u 20u 9u 20u 10u 0)
 
 .option method=gear reltol=1e-4
 .control

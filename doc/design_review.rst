@@ -466,7 +466,8 @@ The second generation as landed was read and simulated on copies of its netlists
 one bench a run (J1 to J8). The plan as revised after them, with the application's fixture, a
 standby mode and the views, was then read once more with nothing simulated (K1 to K4; K1 and K2
 belong to the standby mode, which is not built yet). Figures in the fourth column are from the
-extracted core after the tester trim, in the runs named in the last column; @RUNS@.
+extracted core after the tester trim, in the runs named in the last column; the whole runs are ``signoff run`` of ``signoff/lna.toml`` and ``signoff/lna_project.toml`` on
+this design.
 
 .. list-table::
    :header-rows: 1
@@ -488,8 +489,8 @@ extracted core after the tester trim, in the runs named in the last column; @RUN
        port, its load and the detector return on the chip's VSS, and only the source crosses the
        ground model. Every bench takes it. On this fixture the stage gained a roll-off ladder
        and a lighter stabiliser (three attempts in ``doc/attempts/application_fixture.rst``).
-       K to 100 GHz over the ground and inductor-capacitance sweep is @K_WIDE@, and the noise
-       excess @EXCESS@. With both ports on the board, K falls under 1.05 from 0.01 nH of common
+       K to 100 GHz over the ground and inductor-capacitance sweep is 1.142 least (fast_cold), and the noise
+       excess 3.21 to 3.58 dB. With both ports on the board, K falls under 1.05 from 0.01 nH of common
        ground, so the datasheet asks a test fixture for none.
      - ``rollett_k_wide``, ``rollett_k_wide_margin``, ``noise_excess_wide``; ``make
        package-sweep``.
@@ -527,7 +528,7 @@ extracted core after the tester trim, in the runs named in the last column; @RUN
      - The fT bench swept a unit at VCE 1.1 V, not at Q1's own.
      - minor
      - The ft bench runs the tester trim, reads Q1's VCE in the fixture (1.09 V at tt) and
-       sweeps one unit there. fT at the trimmed current is @FT@ of the peak.
+       sweeps one unit there. fT at the trimmed current is 0.876 of the peak.
      - ``ft_near_peak``.
    * - J6
      - The DAC's units had little headroom where parts trim highest, so the core carried a 3%

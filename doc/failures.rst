@@ -321,9 +321,12 @@ With the second section the model follows an inductor whose substrate capacitanc
 hundred times too large (0.16 to 0.21 dB at four corners, against 0.5 dB). The trim bus joined
 in reverse order moved the model by 0.63 to 0.66 dB at the slow corners, but at tt and the fast
 corners the procedure rejected the reading at code 16, and a run that gives no value does not
-count as the row failing. The fault is now the same capacitance typed ten times too large, which
-puts L2's self-resonance near 4.7 GHz, inside the part of the band that the fit leaves out: the
-model misses by 0.69 dB at slow_hot and by about 0.2 dB elsewhere, so one corner catches it.
+count as the row failing. The same capacitance typed ten times too large, which puts L2's
+self-resonance near 4.7 GHz inside the part of the band that the fit leaves out, missed by 0.69
+dB at slow_hot on one trim range, but by less than 0.5 dB at every corner once the DAC had 24
+fixed units. The fault is now the two top bits of the trim bus crossed in lna_rf: the reading at
+code 16 stays in range, and the model misses by 0.56 dB at fast_hot and fast_cold and by 0.42 to
+0.49 dB elsewhere, so two corners catch it.
 
 Ladder on the application's fixture
 -----------------------------------

@@ -243,7 +243,7 @@ def test_trim_pins_tie_to_the_chip_rails():
 def test_startup_kick_has_one_spelling():
     text = (ROOT / "benches" / "startup.sp").read_text()
     kicks = [line for line in text.splitlines() if line.lower().startswith("ikick")]
-    assert kicks == ["Ikick xdut.xrf.xcore.iref_gate 0 pwl(0 0 1u 20u 10u 20u 11u 0)"]
+    assert kicks == ["Ikick xdut.xrf.xcore.iref_gate 0 pwl(0 0 1u 20u 9u 20u 10u 0)"]
     assert "gate_line_up when v(xdut.xrf.xcore.iref_gate)" in text
 
 

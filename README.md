@@ -13,32 +13,40 @@ the core to 9.0 mA.
 ```
                  VDD ──┬── lna_decap (Cbyp, damped bulk decap)
                        └── L2 3.5 nH (lna_ind, off core) ─────────────┐ COLL
- RFIN ── Cin ──┬── BASE ── Q1 9 x npn13G2 Nx=1 ── COLL ── lna_out (Cout) ┴── RFOUT ── 50 ohm || 150 fF
-               │           E ── Rs 2.0 ohm + straps ── VSS   │    └── Rsnub 50 ohm ── Csnub 75 fF ── VSS
-               ├── Rst ── Cst ── VSS                          │
-               ├── Rf 327 ohm ── LF_B ── Lf 3 nH (off core) ── LF_A ── Cf ──┘
-               │                   └────── Rlf 139 ohm ───────┘
+ RFIN ── Cin ──┬── BASE ── Q1 9 x npn13G2 Nx=1 ── COLL ── Cout ── LO_A ── Lo 2.1 nH (off core) ── RFOUT ── detector
+               │           E ── Rs 2.0 ohm + straps ── VSS   │             │                        │
+               │                                             │            C1 0.37 pF ── VSS       C2 0.25 pF ── VSS
+               ├── Rst 100 ohm ── Cst 75 fF ── VSS           └── Rsnub 50 ohm ── Csnub 75 fF ── VSS
+               ├── Rf 339 ohm ── LF_B ── Lf 3 nH (off core) ── LF_A ── Cf ── COLL
+               │                   └────── Rlf 138 ohm ───────┘
                └── Rb 1.1 kohm ── X ── Cdec ── VSS
                                   X = QR npn13G2 Nx=1 as a diode, 9 Rs, 9 Rb
- lna_iref (PTAT) ── lna_dac (42 + code units, sg13_lv PMOS) ── X      TRIM4..TRIM0
+ lna_iref (PTAT) ── lna_dac (24 + code units, sg13_lv PMOS) ── X      TRIM4..TRIM0
 ```
 
 The core (gain stage, replica, DAC, reference, output block and decap) is drawn by the Magic
 scripts under `layout/` from the kit's devices, one file a block, with the sizes of each variant
-in its own values file (`layout/values_lower.tcl`). The outline is 480.5 x 329.9 um (158,517
-um2). Every locked row is judged on its extraction. The inductors stay outside it as lumped
-models with their substrate capacitance.
+in its own values file (`layout/values_lower.tcl`). The outline is 497.4 x 344.3 um (171,255
+um2). Every locked row is judged on its extraction. The inductors (L2, Lf and the ladder's Lo)
+stay outside it as lumped models with their substrate capacitance. The roll-off ladder (C1, Lo,
+C2) makes the gain fall above the band, so the detector integrates little noise from outside it,
+and its shunts return on the chip's VSS beside the detector.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 ### Ground and supply
 
-Every bench returns the IP's VSS through a ground model of 0.1 nH (with 0.02 ohm) to the ground
-of the 50 ohm source and load, with the detector's 150 fF on the chip side, and feeds VDD through
-a 1 nH, 0.2 ohm bond wire (`benches/fixture.inc`). The IP needs a ground of 0.1 nH or less: with
-0.2 nH K falls below 1 in band at the fast corners. With bond wires of about 1 nH, as the
-fixture's supply wire, that is ten or more VSS pads bonded in parallel (more where the wires
-couple), or a grounded paddle with down-bonds. One VDD pad with its 1 nH wire is enough.
+Every bench takes one fixture, `benches/fixture.inc`. The detector is on the same chip, so the
+50 ohm output port (or load) and the detector's 150 fF return on the chip's VSS, and only the
+50 ohm source crosses the package ground: a ground model of 0.1 nH (with 0.02 ohm) from the
+chip's VSS to the board. VDD comes through a 1 nH, 0.2 ohm bond wire. The fixture file holds the
+ports and terminations, and `tests/test_fixture.py` fails when a deck writes its own.
+
+The IP keeps K at 1.05 or more to 100 GHz with this ground at 0, 0.1 and 0.2 nH (the wide-band
+row), and its figures are given at 0.1 nH, so it needs a ground of 0.1 nH or less to meet them.
+With bond wires of about 1 nH, as the fixture's supply wire, that is ten or more VSS pads bonded
+in parallel (more where the wires couple), or a grounded paddle with down-bonds. One VDD pad
+with its 1 nH wire is enough.
 
 A test chip with both ports on the board shares the ground between the source and the load, and
 there the stage tolerates no common ground: the ports' grounds must land on the chip. The
@@ -181,8 +189,8 @@ core) and leaves its run folder under `build/sim/`. signoff's line reads "on the
 because the trim register is a gate-level netlist with no layout; the core in that run is the
 extraction.
 
-Run the quick tests (pytest on the trim procedure, the measurements and the benches' helpers,
-about 5 seconds once the netlists are built):
+Run the quick tests (pytest on the trim procedure, the measurements, the model fit and the
+benches' helpers, about 40 seconds once the netlists are built):
 
     make test
 
@@ -211,7 +219,7 @@ Other targets:
 | `make layout-picture` | rewrites `doc/lna_core_layout.png` |
 | `make trim-constants` | reruns the typical-corner simulation behind `trim/constants.json` |
 | `make stimulus` | rewrites the pulse source `benches/uwb_pulse.inc` |
-| `make code-sweep` | core and supply current at every code at tt, slow_hot and slow_highres_hot |
+| `make code-sweep` | core and supply current at every code at tt, slow_hot and slow_highres_hot, with each code's DAC unit headroom and the core's change from 1.32 to 1.08 V at the trimmed code |
 | `make operating-point` | operating point at tt, slow_hot and slow_cold at each corner's trimmed code, with VCB and the input level that forward-biases Q1's collector-base junction |
 | `make ft` | fT of one npn13G2 unit against current at tt, and at the trimmed current per emitter |
 | `make mirror-error` | nominal mirror error at the trimmed code per view, and its drift at -20 and 85 C |
@@ -219,6 +227,8 @@ Other targets:
 | `make package-sweep` | K and \|delta\| at fast_cold, code 31, with both ports on the board and the common ground from 0 to 0.1 nH |
 | `make sensitivity` | S21 after trim at tt with one corner parameter moved at a time |
 | `make window-30` | S21 at 4.5 GHz over 30 fixed-seed samples at slow_hot and fast_cold |
+| `make trim-yield` | the tester trim at both trim crossings over 200 fixed-seed samples each: parts rejected, parts that trim outside codes 2 to 29, and the error after trim |
+| `make mismatch-share` | the share of each device group's mismatch in the tester reading at both crossings |
 | `make host-lines` | rewrites `benches/host.inc`, the RST_N, SCK, SDI and LE drivers of the decks |
 | `make code-step` | a code step from 15 to 16 on lna_rf at tt and slow_cold |
 | `make supply-step` | a supply step from 1.08 to 1.32 V and back at tt, with a 4.5 GHz tone |
