@@ -534,7 +534,13 @@ this design.
      - The DAC's units had little headroom where parts trim highest, so the core carried a 3%
        supply error that the tester cannot see.
      - moderate
-     - @J6@
+     - Not fixed. The trim range was widened for J8 (24 fixed units, about 2.5% a code), which
+       took headroom from the units. ``make code-sweep`` prints each code's unit VSD against its
+       saturation voltage: at slow_hot (1.08 V, 85 C) the margin is -6.1 mV at code 18, the
+       highest that a part there trims to, and -42.3 mV at code 29; the core falls 4.50% from
+       1.32 to 1.08 V at the trimmed code there, which the 1.2 V tester cannot see. The units
+       need a lower saturation voltage (longer, weaker-inversion units) or less drop below X,
+       chosen together with the range.
      - ``make code-sweep``.
    * - J7
      - The startup check passed with a dead reference.

@@ -191,8 +191,15 @@ feedback through at the bottom of the band, so the gain rises from 3.1 to 5 GHz 
 Where the rows stand
 --------------------
 
-- The noise excess and the noise figure margin are met with margin on this fixture.
-- The gain window spans 11.94 to 14.07 dB nominal at slow_hot and fast_cold, 2.13 dB, more than
-  the 2.0 dB that the 12.0 to 14.0 dB row leaves before mismatch. Three attempts on this fixture
-  are made, none aimed at the HBT corner, which sets the spread. That one comes next.
-- The least S21 at slow_hot is 11.39 dB against 11.5 dB, set by the 3.1 GHz edge.
+The whole ``signoff run signoff/lna_project.toml`` on the stage as built (with the trim range of
+24 fixed DAC units, extracted core, 10 samples where the row asks) gives:
+
+- noise excess 3.21 to 3.58 dB at the five corners, met;
+- NF greatest 4.13 dB at slow_hot against the 4.5 dB margin, met;
+- K to 100 GHz over the ground and inductor-capacitance sweep 1.142 least (fast_cold), and
+  |delta| 0.980 greatest, both met with the 1.05 margin;
+- S21 at 4.5 GHz 11.70 to 14.37 dB over 50 samples, 13 of them outside 12.0 to 14.0 dB, so the
+  window margin stays open. Three attempts aimed at the HBT corner's mechanism (re) are in
+  "Second-generation gain stage", made on this fixture, and none brings the spread under 2 dB;
+- S21 least 11.40 dB at slow_hot against 11.5 dB, set by the 3.1 GHz edge, so that margin stays
+  open too.

@@ -133,7 +133,8 @@ of the nine units is 3.2 ohm whatever the split into units, since the emitter co
 the core current and the fT density. The corner's 27% of re is thus about 9% of RE. More rsil
 in RE with Rf raised keeps the gain only by lowering the match, so it cannot remove this term.
 
-Three attempts aimed at it, on the schematic with its estimated loads (scratch configuration
+Three attempts aimed at it, made on the application's fixture on the stage before the roll-off
+ladder, on the schematic with its estimated loads (scratch configuration
 from ``benches/schematic.toml``, ``signoff sim ... rf noise --corner slow_hot,tt,fast_cold
 --samples 0``). The HBT term is from scratch runs at tt on the same netlists. The unchanged
 schematic gives 12.26, 13.44 and 14.62 dB at 4.5 GHz (spread 2.36 dB), S21 least 11.86 dB at
