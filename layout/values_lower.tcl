@@ -24,10 +24,10 @@ set cbx_side 20
 set cdec_side 60
 
 # DAC
-set dac_fixed 42                   ;# fixed units of the DAC
+set dac_fixed 24                   ;# fixed units of the DAC
 set dac_bits {1 2 4 8 16}          ;# units of MU0..MU4
 set dac_diode 2                    ;# units of the diode MD
-set dac_unit_w 20                  ;# finger width, um
+set dac_unit_w 28                  ;# finger width, um
 set dac_unit_l 1
 set dac_unit_ng 18
 set cdac_side 70                   ;# C1..C4
@@ -39,13 +39,13 @@ set inverter_n 0.3
 set switch_l 0.13
 
 # REFERENCE
-set iref_r1_wl {0.965 60.1}
+set iref_r1_wl {1.02 60.1}
 set mpa_half {80 2 8}              ;# w l ng; MPA is two of them
 set mpb_halves 16
 set mn_mirror {10 4}               ;# MNB, MNA
 set mn_cascode {10 1}              ;# MNBC, MNAC
-set mn3 {80 4 8}
-set mn3c {80 1 8}
+set mn3 {110 4 11}
+set mn3c {110 1 11}
 set ms1_wl {0.15 40}
 set ms2_wl {2.5 4}
 set ms3_wl {1 0.5}

@@ -13,7 +13,7 @@ SUPPLY_RANGE = (1.32, 1.08)
 SPARE_CODES = 2
 
 # Parts of a corner trim up to the code that a reading this far below its nominal part's asks for.
-# Over 200 samples at each trim crossing (make trim-yield) the lowest reading was 0.878 of the
+# Over 200 samples at each trim crossing (make trim-yield) the lowest reading was 0.877 of the
 # nominal part's.
 LOWEST_READING = 0.85
 

@@ -17,7 +17,7 @@ C {ipin.sym} -400 160 0 0 {name=p9 lab=TRIM4}
 T {GATE LINE} -20 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 0 -120 0 0 {name=MD
 l=1u
-w=720u
+w=1008u
 ng=36
 m=1
 model=sg13_lv_pmos
@@ -67,8 +67,8 @@ Bottom plates on VDD need no plate load} 280 -40 0 0 0.25 0.25 {}
 T {FIXED UNITS} 980 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 1000 -120 0 0 {name=MF
 l=1u
-w=15120u
-ng=756
+w=12096u
+ng=432
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -76,13 +76,14 @@ C {lab_pin.sym} 1020 -150 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -120 0 0 {name=l14 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1020 -90 2 0 {name=l15 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 -120 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {42 units of 360u/1u. Code 31 gives 1.25
-times the reset current, the range that
-process and the replica's draw ask for} 980 -40 0 0 0.25 0.25 {}
+T {24 units of 504u/1u. The range (codes 2 to 29
+over 2.0 to 1) covers the reference's rppd
+corner and the replica's area draw at both
+trim crossings, about 2.5% a code} 980 -40 0 0 0.25 0.25 {}
 T {WEIGHTED UNITS} 1280 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 1300 -120 0 0 {name=MU0
 l=1u
-w=360u
+w=504u
 ng=18
 m=1
 model=sg13_lv_pmos
@@ -91,12 +92,12 @@ C {lab_pin.sym} 1320 -150 2 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 -120 0 0 {name=l18 sig_type=std_logic lab=G0}
 C {lab_pin.sym} 1320 -90 2 0 {name=l19 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1320 -120 2 0 {name=l20 sig_type=std_logic lab=VDD}
-T {One unit, W/L = 360 keeps
+T {One unit, W/L = 504 keeps
 IC under 0.3 down to
 slow_cold} 1280 -40 0 0 0.25 0.25 {}
 C {sg13_lv_pmos_junction.sym} 1600 -120 0 0 {name=MU1
 l=1u
-w=720u
+w=1008u
 ng=36
 m=1
 model=sg13_lv_pmos
@@ -108,7 +109,7 @@ C {lab_pin.sym} 1620 -120 2 0 {name=l24 sig_type=std_logic lab=VDD}
 T {Two units} 1580 -40 0 0 0.25 0.25 {}
 C {sg13_lv_pmos_junction.sym} 1900 -120 0 0 {name=MU2
 l=1u
-w=1440u
+w=2016u
 ng=72
 m=1
 model=sg13_lv_pmos
@@ -120,7 +121,7 @@ C {lab_pin.sym} 1920 -120 2 0 {name=l28 sig_type=std_logic lab=VDD}
 T {Four units} 1880 -40 0 0 0.25 0.25 {}
 C {sg13_lv_pmos_junction.sym} 2200 -120 0 0 {name=MU3
 l=1u
-w=2880u
+w=4032u
 ng=144
 m=1
 model=sg13_lv_pmos
@@ -132,7 +133,7 @@ C {lab_pin.sym} 2220 -120 2 0 {name=l32 sig_type=std_logic lab=VDD}
 T {Eight units} 2180 -40 0 0 0.25 0.25 {}
 C {sg13_lv_pmos_junction.sym} 2500 -120 0 0 {name=MU4
 l=1u
-w=5760u
+w=8064u
 ng=288
 m=1
 model=sg13_lv_pmos
@@ -377,7 +378,7 @@ C=40f
 spiceprefix=X}
 C {lab_pin.sym} 0 850 0 0 {name=l117 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 0 910 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {MD, the 42 fixed units,
+T {MD, the 24 fixed units,
 four plates and the
 switches, 400 um} -20 940 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 300 880 0 0 {name=Cwire_out
@@ -386,7 +387,7 @@ C=30f
 spiceprefix=X}
 C {lab_pin.sym} 300 850 0 0 {name=l119 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 300 910 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {drains of 73 units,
+T {drains of 55 units,
 across the array, 300 um} 280 940 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 880 0 0 {name=Cwire_g4
 model=cparasitic

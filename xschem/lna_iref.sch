@@ -37,7 +37,7 @@ C {lab_pin.sym} 320 -120 2 0 {name=l8 sig_type=std_logic lab=NR}
 T {K = 8 copies of MPA,
 own well at NR} 280 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 -120 0 0 {name=R1
-w=0.965u
+w=1.02u
 l=60.1u
 model=rppd
 body=VSS
@@ -46,11 +46,11 @@ b=0
 m=1}
 C {lab_pin.sym} 600 -150 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -90 0 0 {name=l10 sig_type=std_logic lab=NR}
-T {Sets the centre, Irep goes
-as R^-1.07. 60.1 by 0.965 um
-puts the typical part at code 14 with
-nine Q1 units, so both trim
-crossings keep two codes spare} 580 -40 0 0 0.25 0.25 {}
+T {Irep goes as R^-1.05, 0.91 and
+1.11 of typical at high and low
+rppd. 60.1 um is the longest that
+its place beside MPB takes, so
+the width trims the range's centre} 580 -40 0 0 0.25 0.25 {}
 T {NMOS CASCODE MIRROR} 980 -220 0 0 0.4 0.4 {}
 C {sg13_lv_nmos_junction.sym} 1000 -120 0 0 {name=MNBC
 l=1u
@@ -107,8 +107,8 @@ T {Copy of MNB} 1880 -40 0 0 0.25 0.25 {}
 T {OUTPUT SINK} 2280 -220 0 0 0.4 0.4 {}
 C {sg13_lv_nmos_junction.sym} 2300 -120 0 0 {name=MN3C
 l=1u
-w=80u
-ng=8
+w=110u
+ng=11
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -116,13 +116,13 @@ C {lab_pin.sym} 2320 -150 2 0 {name=l27 sig_type=std_logic lab=IOUT}
 C {lab_pin.sym} 2280 -120 0 0 {name=l28 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 2320 -90 2 0 {name=l29 sig_type=std_logic lab=NO}
 C {lab_pin.sym} 2320 -120 2 0 {name=l30 sig_type=std_logic lab=VSS}
-T {8 MNBC, keeps NO at NB
+T {11 MNBC, keeps NO at NB
 whatever the DAC diode
 sits at} 2280 -40 0 0 0.25 0.25 {}
 C {sg13_lv_nmos_junction.sym} 2600 -120 0 0 {name=MN3
 l=4u
-w=80u
-ng=8
+w=110u
+ng=11
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -130,8 +130,14 @@ C {lab_pin.sym} 2620 -150 2 0 {name=l31 sig_type=std_logic lab=NO}
 C {lab_pin.sym} 2580 -120 0 0 {name=l32 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2620 -90 2 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 -120 2 0 {name=l34 sig_type=std_logic lab=VSS}
-T {8 MNB, 38 uA for the
-two-unit DAC diode} 2580 -40 0 0 0.25 0.25 {}
+T {11 MNB, 52 uA for the two-unit
+DAC diode, so the typical part
+trims to code 15 and both trim
+crossings keep two codes spare
+over 200 samples. Fingers of
+MNB's 10 um: 13 um fingers
+mirrored 12% high and drifted
+2% with temperature} 2580 -40 0 0 0.25 0.25 {}
 T {START-UP} 2980 -220 0 0 0.4 0.4 {}
 C {sg13_lv_pmos_junction.sym} 3000 -120 0 0 {name=MS1
 l=40u
