@@ -296,6 +296,10 @@ def settle_control(env, voltages=None, saves=(), op=True):
     """
     voltages = voltages or {}
     window = (SETTLE_END - 2e-6, SETTLE_END - 1e-6, SETTLE_END)
+
+    # The operating point, and the small-signal runs after it, start from gmin stepping. For some
+    # draws the plain first Newton attempt sent gmin and source stepping astray, and the op failed or
+    # landed on the reference's dead state (slow_hot sample 13 at code 16).
     extra = "".join(f"meas tran {name} avg {node} from={window[1]} to={window[2]}\n"
                     for name, node in voltages.items())
     units = core_units(env)
@@ -306,7 +310,8 @@ meas tran idd_early avg i(vsup) from={window[0]} to={window[1]}
 meas tran idd_tran avg i(vsup) from={window[1]} to={window[2]}
 meas tran core_tran avg {CORE} from={window[1]} to={window[2]}
 meas tran replica_tran avg {replica(env)} from={window[1]} to={window[2]}
-{extra}""" + (f"""op
+{extra}""" + (f"""option noopiter
+op
 let idd_op = i(vsup)
 let core_op = {" + ".join(units)}
 let replica_op = {replica(env)}
