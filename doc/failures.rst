@@ -268,3 +268,47 @@ Rs straps paired in extraction order
 With nine units the two Rs pieces differ in width (4 and 6 um), and the extraction listed them in
 the other order, so each took the other's return. The strap file now gives each piece's width and
 ``layout/straps.py`` pairs them by width.
+
+Trim range short of the replica's draw
+--------------------------------------
+With 42 fixed DAC units, codes 2 to 29 spanned 1.59 to 1 in core current, while the nominal parts of
+the two trim crossings alone read 0.882 and 1.142 of the typical part. The replica's single
+npn13G2 spreads the reading by about 6% sigma on top. Over 200 fixed-seed samples at each crossing
+(``make trim-yield``, extracted core) 4 parts were rejected and 10 more trimmed outside 2 to 29.
+Neither the replica's draw nor the reference's rppd dependence gives way to a size (Crossings of
+the ranges, "Trim under mismatch"), so the range was widened with a coarser step. The DAC has 24
+fixed units of 504u/1u, which keeps the units' inversion level, and codes 2 to 29 now span 2.0 to
+1, about 2.5% a code. The same run then has no part rejected and none outside 2 to 29.
+
+Reference resistor longer than its place
+----------------------------------------
+R1 at 61.6 um, to re-centre the range, shorted the reference's gate line to VDD again: its VDD strap
+at the top runs over the top row of MPB, whose GP line sits there. R1 stays at 60.1 um, MN3 sets the
+unit current and R1's width (1.02 um) trims the centre.
+
+Output mirror with other fingers than its reference
+---------------------------------------------------
+MN3 first took 105.2 um as eight fingers of 13.15 um against MNB's one finger of 10 um. It mirrored
+12% more than the width ratio, and the ratio moved with temperature, so at slow_hot the replica
+current rose 2% less from the tester to 85 C and 1.08 V. S21 at 4.5 GHz at slow_hot then read
+11.507 dB least over 30 samples (``signoff sim signoff/lna.toml rf --corner slow_hot,fast_cold
+--samples 30``, extracted core). MN3 and MN3C are now eleven fingers of 10 um.
+
+DAC rows of 25 um fingers
+-------------------------
+With 24 fixed units the DAC grid has seven rows. At a finger width of 25 um the array came out
+shorter than the reference beside it, whose output pair then had 14.6 um fingers, and the reference
+reached the DAC's output bus, so the layout script stopped. The unit is drawn at 28 um fingers (504
+um a unit), and the outline grew from 158,517 to 165,436 um2. With MN3's fingers at 10 um the
+script now also draws 25 um units (152,463 um2), which has not been extracted or compared yet.
+
+Operating point lost for some draws
+-----------------------------------
+The operating point that the benches solve after the settled transient failed for one of 30
+samples at slow_hot (sample 13 at code 16, ``signoff sim signoff/lna.toml rf --corner
+slow_hot,fast_cold --samples 30``), and while the range was being set it landed on the reference's
+dead state for one of 400 tester readings at slow_highres_hot (sample 50 at code 22, ``make
+trim-yield``). The plain Newton attempt that ngspice makes first sent gmin and source stepping
+astray. The op now starts from gmin stepping (``option noopiter``), which solves the first case to
+the settled transient, and the trim-yield and share readings take the settled transient alone,
+since they feed no small-signal run.

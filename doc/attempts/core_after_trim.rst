@@ -44,6 +44,17 @@ attempt 1 and the reference re-centred for the extracted draws, gave -1.73 to +0
 40 samples outside. The worst is slow_hot sample 1, whose core sits 13% below 8 times its
 replica.
 
+Attempt 4
+---------
+The step was made coarser with the product's procedure unchanged: 24 fixed DAC units of 504u/1u in
+place of 42 of 360u/1u, with the range re-centred (Crossings of the ranges, "Trim under
+mismatch"). A step is then about 2.5% of the core current in place of 1.7%, so the
+same misjudgment in mA is a smaller share of a step.
+
+- Over 200 fixed-seed samples at each trim crossing (``make trim-yield``, extracted core), -1.11 to
+  +1.14 steps, 5 of 400 samples outside. With 42 fixed units the same run gave -1.21 to +1.74
+  steps, 21 of the 396 trimmed parts outside.
+
 Analysis
 --------
 The misses are the samples with the largest mirror error (the kit draws a 10% emitter area for

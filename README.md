@@ -20,12 +20,12 @@ the core to 9.0 mA.
                │                   └────── Rlf 139 ohm ───────┘
                └── Rb 1.1 kohm ── X ── Cdec ── VSS
                                   X = QR npn13G2 Nx=1 as a diode, 9 Rs, 9 Rb
- lna_iref (PTAT) ── lna_dac (42 + code units, sg13_lv PMOS) ── X      TRIM4..TRIM0
+ lna_iref (PTAT) ── lna_dac (24 + code units, sg13_lv PMOS) ── X      TRIM4..TRIM0
 ```
 
 The core (gain stage, replica, DAC, reference, output block and decap) is drawn by the Magic
 scripts under `layout/` from the kit's devices, one file a block, with the sizes of each variant
-in its own values file (`layout/values_lower.tcl`). The outline is 480.5 x 329.9 um (158,517
+in its own values file (`layout/values_lower.tcl`). The outline is 480.5 x 344.3 um (165,436
 um2). Every locked row is judged on its extraction. The inductors stay outside it as lumped
 models with their substrate capacitance.
 
@@ -43,11 +43,12 @@ couple), or a grounded paddle with down-bonds. One VDD pad with its 1 nH wire is
 ## Results
 
 The second-generation figures below are from one whole `signoff run` of `signoff/lna.toml` and of
-`signoff/lna_project.toml` on the present design (extracted core with its emitter straps, `make
+`signoff/lna_project.toml` on the second generation (extracted core with its emitter straps, `make
 layout-extract`, in the fixture with its 0.1 nH ground return), after the tester trim. The worst
 corner is the worst of tt, slow_hot, slow_cold, fast_hot and fast_cold; rows with samples take 10
 fixed-seed mismatch samples at each. `signoff/lna.toml` ends SIGNOFF PASS, with its three planted
-faults caught.
+faults caught. The coarser trim step (24 fixed DAC units) came after that run. Its own runs are in
+Crossings of the ranges, "Trim under mismatch", and the whole runs have not been made again since.
 
 | Figure | Limit | Extracted, tt | Extracted, all corners | Status |
 |---|---|---|---|---|
@@ -244,7 +245,9 @@ Other targets:
 | `make layout-picture` | rewrites `doc/lna_core_layout.png` |
 | `make trim-constants` | reruns the typical-corner simulation behind `trim/constants.json` |
 | `make stimulus` | rewrites the pulse source `benches/uwb_pulse.inc` |
-| `make code-sweep` | core and supply current at every code at tt, slow_hot and slow_highres_hot |
+| `make code-sweep` | core and supply current at every code at tt, slow_hot and slow_highres_hot, with the DAC units' headroom and the core's change from 1.32 to 1.08 V at the trimmed code |
+| `make trim-yield` | the tester trim over 200 fixed-seed samples at each trim crossing, into `build/trim_yield/table.md` |
+| `make mismatch-share` | the reset-code reading with each device group's mismatch alone, and with one corner library at a time |
 | `make operating-point` | operating point at tt, slow_hot and slow_cold at each corner's trimmed code, with VCB and the input level that forward-biases Q1's collector-base junction |
 | `make ft` | fT of one npn13G2 unit against current at tt, and at the trimmed current per emitter |
 | `make mirror-error` | nominal mirror error at the trimmed code per view, and its drift at -20 and 85 C |
