@@ -38,6 +38,8 @@ group and crossing. A device with ``mm_ok=0`` takes no draw and moves the draws 
 after it, so each group is run alone rather than left out of the whole. With 40 samples a sigma is
 known to about 11%, and the root sum square of the groups (5.34 and 5.79%) sits within that of the
 200-sample sigmas below (5.92 and 6.43%). The figures are from the design before the change below.
+On this design the same run gives QR 82.5 and 84.0% of the variance, Q1 11.3 and 11.1%, the
+mirrors 5.7 and 4.4% and the DAC 0.1%.
 
 .. list-table::
    :header-rows: 1
