@@ -556,7 +556,17 @@ this design.
    * - J8
      - A new mismatch draw left a part that could not be trimmed.
      - serious
-     - @J8@
+     - ``make mismatch-share`` switches the mismatch on one device group at a time: QR's area draw
+       gives 82 to 84% of the reading's variance at both crossings, the Q1 array 11% and the
+       reference's NMOS mirrors 5 to 6%. The replica could not take a second unit within the
+       supply row, and a lower Rb raised its sensitivity, so what the trim must cover was not
+       shrunk. The range was widened with a coarser step instead: 24 fixed DAC units of 504/1 um
+       (about 2.5% a code), R1 1.02 um wide and MN3 of eleven 10 um fingers, with the trim
+       constants made again. ``make trim-yield`` on this design, 200 fixed-seed samples at each
+       crossing: no part rejected and none outside codes 2 to 29 (codes 12 to 27 at
+       slow_highres_hot, 3 to 16 at fast_lowres_hot), where the stage before read 4 rejected
+       and 10 outside. After trim, 12 of 400 parts are beyond one step of 9.0 mA (-1.10 to
+       +1.28 steps), so ``core_after_trim`` stays open.
      - ``make trim-yield``; ``trim_code_margin`` and ``core_after_trim`` at both crossings.
    * - K3
      - The wide-band row swept only the source's ground, so a lighter stabiliser could lower the

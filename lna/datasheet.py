@@ -800,12 +800,13 @@ def crossings_table(run):
         name = each["name"]
         rf = figures(Path(run) / "spec" / "rf" / name / "command.log")
         noise = figures(Path(run) / "spec" / "noise" / name / "command.log")
+        wide = figures(Path(run) / "spec" / "wide" / name / "command.log")
         pulse = figures(Path(run) / "spec" / "pulse" / name / "post.log")
         startup = figures(Path(run) / "spec" / "startup" / name / "post.log")
         described = (f"{each['process']}, res {each.get('res', 'typ')}, cap {each.get('cap', 'typ')}, "
                      f"hbt {each.get('hbt', 'typ')}, {each['temp']:g} C, {each['vdd']:g} V")
         rows.append([described, f"{rf['trim_code']:.0f}", number(rf["s21_min_db"]), number(rf["s21_4g5_db"]),
-                     number(rf["s11_max_db"]), number(rf["k_min_wide"], 3), number(noise["nf_max_db"]),
+                     number(rf["s11_max_db"]), number(wide["k_min_wide"], 3), number(noise["nf_max_db"]),
                      number(pulse["gain_db"]), number(startup["t_settle_us"]), f"{rf['dac_vsd_mv']:.0f}"])
     return list_table(header, rows)
 
@@ -829,14 +830,14 @@ def steps_table():
 # MODEL
 
 def model_table(run):
-    header = ["Corner", "Code", "a1", "a3 (1/V2)", "fhp (GHz)", "f0 (GHz)", "Q", "vnoise (nV/rtHz)",
-              "S21 error (dB)", "IIP3 (dBm)", "NF (dB)"]
+    header = ["Corner", "Code", "a1", "a3 (1/V2)", "fhp (GHz)", "f0 (GHz)", "Q", "f1 (GHz)", "Q1",
+              "vnoise (nV/rtHz)", "S21 error (dB)", "IIP3 (dBm)", "NF (dB)"]
     rows = []
     for name in CORNERS:
         found = figures(Path(run) / "spec" / "model" / name / "command.log")
         rows.append([name, f"{found['trim_code']:.0f}", f"{found['card_a1']:.3f}", f"{found['card_a3']:.3f}",
                      f"{found['card_fhp_ghz']:.3f}", f"{found['card_f0_ghz']:.3f}", f"{found['card_q']:.3f}",
-                     f"{found['card_vnoise_nv']:.3f}", f"{found['s21_error_db']:.3f}", f"{found['iip3_dbm']:.2f}",
+                     f"{found['card_f1_ghz']:.3f}", f"{found['card_q1']:.3f}", f"{found['card_vnoise_nv']:.3f}", f"{found['s21_error_db']:.3f}", f"{found['iip3_dbm']:.2f}",
                      f"{found['nf_model_db']:.2f}"])
     return list_table(header, rows)
 

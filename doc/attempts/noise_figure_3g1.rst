@@ -52,5 +52,6 @@ Result
 
 The row stayed unmet on the first generation, at 4.55 dB at slow_hot. The second generation took
 the emitter count instead (nine Nx = 1 units), and on the application's fixture, with the roll-off
-ladder and a lighter Cst, reads @NF3G1@ (see "The second generation on the application's
+ladder and a lighter Cst, reads 3.99 dB at slow_hot in the whole run of ``signoff/lna.toml``, so the
+stretch row is met (see "The second generation on the application's
 fixture").
