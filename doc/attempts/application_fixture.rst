@@ -203,3 +203,8 @@ The whole ``signoff run signoff/lna_project.toml`` on the stage as built (with t
   "Second-generation gain stage", made on this fixture, and none brings the spread under 2 dB;
 - S21 least 11.40 dB at slow_hot against 11.5 dB, set by the 3.1 GHz edge, so that margin stays
   open too.
+
+Over 30 fixed-seed samples (the corners and seeds of ``make window-30``, run as ``signoff sim
+signoff/lna.toml rf --corner slow_hot --samples 30`` and the same at fast_cold) S21 at 4.5 GHz
+reads 11.70 to 12.15 dB at slow_hot and 13.88 to 14.37 dB at fast_cold, so the specification's
+window keeps 0.20 dB at the low edge and 0.13 dB at the high one.

@@ -63,25 +63,26 @@ samples take 10 fixed-seed mismatch samples at each. `signoff/lna.toml` ends SIG
 its three planted faults caught.
 
 The tables between the markers are written by `make datasheet` from those runs, with the
-schematic column from `make schematic-run`. Until it is next run on the final design they hold
-the figures of the same whole runs as summarised by hand, without the schematic column.
+schematic column from `make schematic-run`. The generator could not be run on this design yet
+(its LE-load record was not remade), so they hold the figures of the same whole runs summarised
+without it, and without the schematic column.
 
 <!-- results: written by make datasheet -->
 | Figure | Limit | Extracted, tt | Extracted, all corners | Status |
 |---|---|---|---|---|
-| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.36 dB | 11.20 dB, slow_hot | met |
-| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -13.10 dB | -12.77 dB, fast_hot | met |
-| Rollett K, least from 100 MHz to 20 GHz, codes 0, 16, 31 and the trimmed code | >= 1 | 1.124 | 1.072, fast_hot | met |
-| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, same codes | <= 1 | 0.953 | 0.962, fast_cold | met |
-| S21 at 4.5 GHz after trim, under mismatch | >= 11.5, <= 14.5 dB | 13.00 dB | 11.76 to 14.26 dB over 50 values | met |
-| S21 at 4.5 GHz at the mid code, before trim | >= 11.5, <= 14.5 dB (stretch) | | 14.34 dB greatest, fast_cold | met (stretch) |
-| Supply current after trim, from a settled transient | <= 12.5 mA | 10.00 mA | | met |
-| Noise figure from .noise, greatest from 3.1 to 6 GHz, source at 290 K | <= 5 dB | 3.58 dB | 4.66 dB, slow_hot | met |
-| Noise figure from .noise at 3.1 GHz | <= 4 dB (stretch) | 3.27 dB | 4.29 dB, slow_hot | missed (stretch) |
-| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 12.97 dB | 11.93 dB, slow_hot | met |
-| Core current within 5% of final after the slower of 10 us and 1 ms supply ramps | <= 5 us | | 0.096 us, fast_cold | met |
-| Verilog-A model against transistors, \|S21\| difference at 4.5 GHz | <= 0.5 dB | | 0.137 dB, fast_cold | met |
-| Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | | -0.04 dBm, fast_cold | met (stretch) |
+| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.45 dB | 11.40 dB, slow_hot | met |
+| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | | -9.54 dB, fast_hot | met |
+| Rollett K, least from 100 MHz to 20 GHz, codes 0, 16, 31 and the trimmed code | >= 1 | | 1.155, fast_cold | met |
+| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, same codes | <= 1 | | 0.942, fast_cold | met |
+| S21 at 4.5 GHz after trim, under mismatch | >= 11.5, <= 14.5 dB | | 11.70 to 14.37 dB over 50 values | met |
+| S21 at 4.5 GHz at the mid code, before trim | >= 11.5, <= 14.5 dB (stretch) | | 11.78 to 14.64 dB over 50 values | missed (stretch) |
+| Supply current after trim, from a settled transient | <= 12.5 mA | 10.12 mA | | met |
+| Noise figure from .noise, greatest from 3.1 to 6 GHz, source at 290 K | <= 5 dB | | 4.13 dB, slow_hot | met |
+| Noise figure from .noise at 3.1 GHz | <= 4 dB (stretch) | | 3.99 dB, slow_hot | met (stretch) |
+| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 12.98 dB | 12.00 dB, slow_hot | met |
+| Core current within 5% of final after the slower of 10 us and 1 ms supply ramps | <= 5 us | | 0.050 us, fast_cold | met |
+| Verilog-A model against transistors, \|S21\| difference at 4.5 GHz | <= 0.5 dB | | 0.095 dB, fast_hot | met |
+| Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | | 1.05 dBm, fast_cold | met (stretch) |
 | Trim register: Icarus bench failures, unknown outputs, route violations | 0 | 0, 0, 0 | | met |
 | Trim register: worst setup and hold slack, slow and fast, 5% derate | >= 0 ns | 9.97, 0.13 ns | | met |
 <!-- end of results -->
@@ -92,17 +93,17 @@ row that fails is in `signoff/pending`):
 <!-- project results: written by make datasheet -->
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Code picked by the production procedure, at five corners and both trim crossings | >= 2, <= 29 | 2 to 28 over 50 values | met |
-| Core current at the tester condition after trim, off 9.0 mA in steps of the code | >= -1, <= 1 | -1.21 to 0.61 over 50 values | missed, 2 outside |
-| fT at the trimmed current per emitter over the kit's peak, tt | >= 0.85 | 0.873 (303.6 of 347.4 GHz) | met |
-| Rollett K from 0.1 to 100 GHz, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 | >= 1 (margin 1.05) | 0.774, fast_cold | missed |
-| Rollett \|delta\| from 0.1 to 100 GHz, same sweep | <= 1 | 1.083, fast_cold | missed |
-| Output noise from 0.1 to 20 GHz over its 3.1 to 6 GHz part | <= 4 dB | 5.59 to 5.66 dB | missed |
-| Noise figure margin | <= 4.5 dB | 4.66 dB, slow_hot | missed |
-| S21 at 4.5 GHz margin, under mismatch | >= 12.0, <= 14.0 dB | 11.76 to 14.26 dB, 20 of 50 outside | missed |
-| S21 least margin | >= 11.5 dB | 11.20 dB, slow_hot | missed |
+| Code picked by the production procedure, at five corners and both trim crossings | >= 2, <= 29 | 3 to 27 over 50 values | met |
+| Core current at the tester condition after trim, off 9.0 mA in steps of the code | >= -1, <= 1 | -0.78 to 1.36 over 50 values | missed, 3 outside |
+| fT at the trimmed current per emitter over the kit's peak, at Q1's own VCE, tt | >= 0.85 | 0.876 | met |
+| Rollett K from 0.1 to 100 GHz, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2, and both ports on the board at 0 nH | >= 1 (margin 1.05) | 1.142, fast_cold | met |
+| Rollett \|delta\| from 0.1 to 100 GHz, same sweep | <= 1 | 0.980, fast_cold | met |
+| Output noise from 0.1 to 20 GHz over its 3.1 to 6 GHz part | <= 4 dB | 3.21 to 3.58 dB | met |
+| Noise figure margin | <= 4.5 dB | 4.13 dB, slow_hot | met |
+| S21 at 4.5 GHz margin, under mismatch | >= 12.0, <= 14.0 dB | 11.70 to 14.37 dB, 13 of 50 outside | missed |
+| S21 least margin | >= 11.5 dB | 11.40 dB, slow_hot | missed |
 | The rf rows at slow_highres_hot and fast_lowres_hot (the two trim crossings) | as the locked rows | all met | met |
-| Replica current loaded through the trim register against lna_rf at the same code | <= 0.5 % | 0.0001 % | met |
+| Replica current loaded through the trim register against lna_rf at the same code | <= 0.5 % | 0.00002 % | met |
 <!-- end of project results -->
 
 The attempts on the missed rows are in `doc/attempts/`.
@@ -184,7 +185,7 @@ gate-level trim register):
 
     make sim
 
-It prints the pulse row (energy gain into the detector load, 12.97 dB at tt on the extracted
+It prints the pulse row (energy gain into the detector load, 12.98 dB at tt on the extracted
 core) and leaves its run folder under `build/sim/`. signoff's line reads "on the schematic"
 because the trim register is a gate-level netlist with no layout; the core in that run is the
 extraction.
