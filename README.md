@@ -157,14 +157,12 @@ these limits.
 
 ### Bench times
 
-One run of each bench at tt on one thread, from the file times of its folder in the second
-generation's whole runs: wide 21.5 s and ft 6.0 s, and the benches of `signoff/lna.toml` in the
-table below against their budgets. The whole `signoff run` of `signoff/lna.toml` took 11.1
-minutes of wall time and 44 core-minutes on 8 cores, `signoff/lna_project.toml` 6.0 minutes and
-38 core-minutes, and `signoff/lna_core.toml` about 1 minute. The last whole `.ci/run` on a clean
-clone, with the builds and the tests, took 20.8 minutes of wall time and 83 core-minutes, over
-the 16 minutes planned. `make datasheet` writes the table from the whole run of
-`signoff/lna.toml`.
+The last whole `.ci/run` on a clean clone with an empty HOME (commit c372c00, the design as it
+stands), with the builds, the tests and the three configurations, took 28.0 minutes of wall time
+and 140 core-minutes on 8 cores, with one other simulation running beside it. That is over the 16
+minutes planned: the roll-off ladder's model fit, the second layout fault and the rf rows at both
+trim crossings added time, and the start-up and pulse decks were not shortened. The table below
+is the second generation's before the application's fixture, with the budgets of the plan.
 
 <!-- bench times: written by make datasheet -->
 | Bench | Time | Budget |
@@ -196,7 +194,7 @@ benches' helpers, about 40 seconds once the netlists are built):
     make test
 
 Run the tests and the whole sign-off of every configuration, then print the open items (this
-is what CI runs, about 21 minutes on 8 cores):
+is what CI runs, about 28 minutes on 8 cores):
 
     make check
 
