@@ -145,7 +145,7 @@ Xdut vdd vss rfin rfout rst_n sck sdi le kobuwb_lna
         "save v(src) v(rfout) v(vss)",
         f"tran 10n {END:.9e} 0",
         *testbench.WRDATA_SETUP,
-        "let detector = v(rfout) - v(vss)",
+        testbench.DETECTOR,
         "wrdata le_load.dat v(src) detector",
         ".endc",
         ".end",

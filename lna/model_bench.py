@@ -7,9 +7,9 @@ import sys
 import numpy as np
 
 from lna import measure, model_fit
-from lna.testbench import (CORE, ROOT, WRDATA_SETUP, BenchError, core_sum, core_units, corner, fixture,
-                           fixture_lines, fixture_sections, idle, preamble, run, settle_control, standalone_corner,
-                           tester_trim, values)
+from lna.testbench import (CORE, DETECTOR, ROOT, WRDATA_SETUP, BenchError, core_sum, core_units, corner,
+                           fixture, fixture_lines, fixture_sections, idle, preamble, run, settle_control,
+                           standalone_corner, tester_trim, values)
 
 CENTRE = 4.5e9
 COMPARED = (0, 16, 31)  # with the trimmed code
@@ -67,10 +67,6 @@ def two_tone_source(amplitude=0.0):
             f"Vtone2 mid 0 dc 0 sin(0 {amplitude:.9g} {TWO_TONE[1]:g})"]
 
 
-# The detector's input, which returns on the chip's VSS
-DETECTOR = ["let detector = v(rfout) - v(vss)"]
-
-
 def from_settled(env):
     """Control lines that start a transient from the settled bias."""
     # The supply holds its settled value from the start, or each run would ramp it from 0 V again.
@@ -116,7 +112,7 @@ def large_signal(env, code):
     tones = []
     for label, amplitude in zip(("low", "high"), amplitudes):
         tones += [f"alter @vs[sin] = [ 0 {amplitude:.9g} {CENTRE:g} ]", f"tran 2p {TONE_STOP:g}",
-                  *start_current(env, label), *DETECTOR, f"wrdata tone_{code}_{label}.dat detector"]
+                  *start_current(env, label), DETECTOR, f"wrdata tone_{code}_{label}.dat detector"]
     deck = "\n".join([
         f"* noise and large signal at code {code}",
         preamble(env),
@@ -169,7 +165,7 @@ def transistor_two_tone(env, code, level_dbm):
         f"alter @vtone2[sin] = [ 0 {amplitude:.9g} {TWO_TONE[1]:g} ]",
         f"tran 1p {TWO_TONE_WINDOW[1]:g} 0 1p",
         *start_current(env, "two_tone"),
-        *DETECTOR,
+        DETECTOR,
         "wrdata two_tone.dat detector",
         ".endc",
         ".end",
@@ -220,7 +216,7 @@ def model_s21(env, code):
 def model_two_tone(env, code, level_dbm):
     amplitude = 2 * model_fit.dbm_amplitude(level_dbm, SOURCE_OHMS)
     circuit = [fixture_lines("driven"), *two_tone_source(amplitude), f"Nlna rfin rfout vss lna_code{code}"]
-    control = [f"tran 1p {TWO_TONE_WINDOW[1]:g} 0 1p", *DETECTOR, "wrdata model_two_tone.dat detector",
+    control = [f"tran 1p {TWO_TONE_WINDOW[1]:g} 0 1p", DETECTOR, "wrdata model_two_tone.dat detector",
                f"noise v(rfout,vss) Vtone1 lin 3 {CENTRE - 0.5e9:g} {CENTRE + 0.5e9:g} 1", "setplot noise1",
                "set filetype=ascii", "write model_noise.raw"]
     run(model_deck(env, f"model two-tone and noise at code {code}", circuit, control), env["dir"], "model_two_tone")

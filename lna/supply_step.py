@@ -66,7 +66,7 @@ def step_deck(env, tone):
     supply = [(0, 0), (testbench.RAMP, LOW), (UP, LOW), (UP + EDGE, HIGH), (DOWN, HIGH), (DOWN + EDGE, LOW)]
     if tone:
         termination, source = "driven", "* 4.5 GHZ BURSTS\n.include tone.inc"
-        saves, outputs, name = "v(src) v(rfout) v(vss)", ["let detector = v(rfout) - v(vss)"], "supply_tone"
+        saves, outputs, name = "v(src) v(rfout) v(vss)", [testbench.DETECTOR], "supply_tone"
     else:
         termination, source = "terminated", ""
         saves, outputs, name = "", [], "supply_step"

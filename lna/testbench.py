@@ -258,6 +258,9 @@ Xdut vdd vss rfin rfout {trim_pins(code)} lna_rf
 
 CORE = "core_ic"  # the Q1 collector currents summed
 
+# The detector's input, which returns on the chip's VSS
+DETECTOR = "let detector = v(rfout) - v(vss)"
+
 # wrdata with one scale column, vector names and full precision
 WRDATA_SETUP = ("set wr_singlescale", "set wr_vecnames", "option numdgt=9")
 
