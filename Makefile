@@ -6,7 +6,7 @@ LEAVES := lna_gain lna_out lna_decap lna_bias lna_iref lna_dac
 
 # PORT ORDER
 ports_lna_gain := RFIN BASE COLL LF_A LF_B VSS
-ports_lna_out := COLL RFOUT VSS LO_A
+ports_lna_out := COLL RFOUT VSS
 ports_lna_decap := VDD VSS
 ports_lna_bias := X BASE VSS
 ports_lna_iref := VDD VSS IOUT GP

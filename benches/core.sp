@@ -3,11 +3,10 @@
 .include benches/fixture.inc
 .param termination={ports}
 
-* CORE AT CODE 16 (TRIM4 HIGH) WITH L2, LF AND LO
-Xcore vdd vss rfin rfout vss vss vss vss vdd coll lf_a lf_b lo_a lna_core
-XL2 vdd coll vss lna_ind l=3.5n
+* CORE AT CODE 16 (TRIM4 HIGH) WITH L2 AND LF
+Xcore vdd vss rfin rfout vss vss vss vss vdd coll lf_a lf_b lna_core
+XL2 vdd coll vss lna_ind l=4n
 XLf lf_a lf_b vss lna_ind l=3n
-XLo lo_a rfout vss lna_ind l=2.1n
 
 .option method=gear reltol=1e-4
 .control

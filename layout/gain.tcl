@@ -60,9 +60,7 @@ foreach side [list $cf_side $cout_side] {
 }
 set cf_x -4.0
 set cout_x [expr {max(40.0, $cf_x + $cf_side + 4.0)}]
-set lad_x [expr {$cout_x + $cout_side + 8.6}]              ;# C1 and C2 right of LO_A's pad
-set lad_w [expr {max($c1_side, $c2_side)}]
-set trunk_x [expr {max($row_end + 26.0, $lad_x + $lad_w + 10.0)}]   ;# X on Metal4, up to the DAC, clear of RFOUT's pad
+set trunk_x [expr {max($row_end + 26.0, $cout_x + $cout_side + 8.6)}]   ;# X on Metal4, up to the DAC, clear of RFOUT's pad
 set cin_x $base_via
 set cin_y [expr {max(20.0 + $cf_side + 6.0, 20.0 + $cout_side) + 4.0}]
 

@@ -1,5 +1,5 @@
 # CF AND COUT
-# Above the row: Cf from the collector to LF_A, Cout from the collector to LO_A
+# Above the row: Cf from the collector to LF_A, Cout from the collector to RFOUT
 cap cf $cf_side $cf_x 20.0
 cap cout $cout_side $cout_x 20.0
 lrect m4 [expr {$cf_x + 10.0}] 10.0 [expr {$cf_x + 34.0}] 16.0
@@ -14,7 +14,7 @@ lrect m6 [expr {$cout_x + 10.0}] 10.5 [expr {$cout_x + 22.0}] [expr {20.0 + $cou
 set cout_right [expr {$cout_x + $cout_side + 0.6}]
 set cout_mid [expr {20.0 + $cout_side / 2.0}]
 lrect m5 [expr {$cout_right - 1.0}] [expr {$cout_mid - 5.0}] [expr {$cout_right + 6.0}] [expr {$cout_mid + 5.0}]
-lpin LO_A m5 [expr {$cout_right + 4.0}] [expr {$cout_mid - 1.0}] [expr {$cout_right + 5.0}] $cout_mid
+lpin RFOUT m5 [expr {$cout_right + 4.0}] [expr {$cout_mid - 1.0}] [expr {$cout_right + 5.0}] $cout_mid
 lpin COLL m4 [expr {$cout_x + 20.0}] 6.5 [expr {$cout_x + 21.0}] 7.5
 
 # RST, CST AND RF
@@ -76,19 +76,3 @@ lrect m5 [expr {$base_via + 1.0}] -13.0 [expr {$base_via + 3.0}] [expr {$cin_y +
 set cin_mid [expr {$cin_side / 2.0}]
 lrect m6 [expr {$cin_x + $cin_mid - 5.0}] [expr {$cin_y + $cin_mid - 5.0}] [expr {$cin_x + $cin_mid + 5.0}] [expr {$cin_y + $cin_mid + 5.0}]
 lpin RFIN m6 [expr {$cin_x + $cin_mid - 0.5}] [expr {$cin_y + $cin_mid - 0.5}] [expr {$cin_x + $cin_mid + 0.5}] [expr {$cin_y + $cin_mid + 0.5}]
-
-# ROLL-OFF LADDER
-# C1 and C2 right of Cout, bottom plates on LO_A and RFOUT. Their top plates come down on
-# TopMetal1 to the VSS bus, which runs on under them on Metal4.
-set c1_y 20.0
-set c2_y [expr {$c1_y + $c1_side + 6.0}]
-cap c1 $c1_side $lad_x $c1_y
-cap c2 $c2_side $lad_x $c2_y
-lrect m5 [expr {$cout_right - 1.0}] [expr {$c1_y + 2.0}] [expr {$lad_x + 1.0}] [expr {$c1_y + 8.0}]
-set c2_right [expr {$lad_x + $c2_side + 0.6}]
-set c2_mid [expr {$c2_y + $c2_side / 2.0}]
-lrect m5 [expr {$c2_right - 1.0}] [expr {$c2_mid - 4.0}] [expr {$c2_right + 5.0}] [expr {$c2_mid + 4.0}]
-lpin RFOUT m5 [expr {$c2_right + 3.0}] [expr {$c2_mid - 1.0}] [expr {$c2_right + 4.0}] $c2_mid
-lrect m4 [expr {$vss_right - 1.0}] -25.0 [expr {$lad_x + 8.0}] -18.0
-lstack 4 6 [expr {$lad_x + 2.0}] -25.0 [expr {$lad_x + 6.0}] -19.0
-lrect m6 [expr {$lad_x + 2.0}] -25.0 [expr {$lad_x + 6.0}] $c2_mid

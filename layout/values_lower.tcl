@@ -6,7 +6,7 @@ set q1_units 9                     ;# npn13G2 Nx=1 units of Q1
 set rs_wl {10 1.57}                ;# drawn as one piece a half row, w split by units
 set rst_wl {2 0.5}
 set cst_side 7
-set rf_wl {2 2.35}
+set rf_wl {2 1.85}
 set rlf_wl {2 0.8}                 ;# loss across Lf
 set cf_side 40
 set cin_side 65
@@ -15,8 +15,6 @@ set csnub_side 7
 
 # OUTPUT
 set cout_side 50
-set c1_side 15.7                   ;# roll-off ladder, LO_A side
-set c2_side 12.9                   ;# roll-off ladder, beside the detector
 
 # BIAS
 set replica_units 1

@@ -176,12 +176,10 @@ STAGE_DEVICES = (
     ("lna_gain", "Rsnub", "collector snubber"),
     ("lna_gain", "Csnub", "collector snubber"),
     ("lna_out", "Cout", "output DC block"),
-    ("lna_out", "C1", "first shunt of the roll-off ladder, on LO_A"),
-    ("lna_out", "C2", "last shunt of the roll-off ladder, on RFOUT"),
     ("lna_bias", "Rb", "replica to the core's base"),
     ("lna_bias", "Cdec", "replica node decoupling"),
 )
-INDUCTORS = (("L2", "collector load"), ("Lf", "series feedback"), ("Lo", "series arm of the roll-off ladder"))
+INDUCTORS = (("L2", "collector load"), ("Lf", "series feedback"))
 
 
 def leaf_devices(path):
@@ -564,7 +562,7 @@ def device_group(name, nets, chain):
         return "supply bond wire of the fixture"
     if parts == ["rgnd"]:
         return "ground return of the fixture"
-    coils = {"xl2": "L2 loss", "xlf": "Lf loss", "xlo": "Lo loss (ladder)"}
+    coils = {"xl2": "L2 loss", "xlf": "Lf loss"}
     if parts[1:2] == ["xdut"] and len(parts) > 2 and parts[2] in coils:
         return coils[parts[2]]
     instance = parts[3] if len(parts) > 3 else ""
@@ -592,9 +590,7 @@ def device_group(name, nets, chain):
     if model == "rppd":
         return f"replica's base chain ({chain} Rb)"
     if model == "cap_cmim":
-        ladder = {frozenset({"COLL", "LO_A"}): "Cout", frozenset({"VSS", "LO_A"}): "C1 (ladder)",
-                  frozenset({"VSS", "RFOUT"}): "C2 (ladder)"}
-        return ladder.get(frozenset(pair), "other MIM capacitors")
+        return "Cout" if pair == {"COLL", "RFOUT"} else "other MIM capacitors"
     if model.startswith("sg13_lv_pmos") and "x" in terminals[:3]:
         return "DAC units"
     if model.startswith("sg13_lv"):
@@ -830,14 +826,14 @@ def steps_table():
 # MODEL
 
 def model_table(run):
-    header = ["Corner", "Code", "a1", "a3 (1/V2)", "fhp (GHz)", "f0 (GHz)", "Q", "f1 (GHz)", "Q1",
-              "vnoise (nV/rtHz)", "S21 error (dB)", "IIP3 (dBm)", "NF (dB)"]
+    header = ["Corner", "Code", "a1", "a3 (1/V2)", "fhp (GHz)", "f0 (GHz)", "Q", "vnoise (nV/rtHz)", "S21 error (dB)",
+              "IIP3 (dBm)", "NF (dB)"]
     rows = []
     for name in CORNERS:
         found = figures(Path(run) / "spec" / "model" / name / "command.log")
         rows.append([name, f"{found['trim_code']:.0f}", f"{found['card_a1']:.3f}", f"{found['card_a3']:.3f}",
                      f"{found['card_fhp_ghz']:.3f}", f"{found['card_f0_ghz']:.3f}", f"{found['card_q']:.3f}",
-                     f"{found['card_f1_ghz']:.3f}", f"{found['card_q1']:.3f}", f"{found['card_vnoise_nv']:.3f}", f"{found['s21_error_db']:.3f}", f"{found['iip3_dbm']:.2f}",
+                     f"{found['card_vnoise_nv']:.3f}", f"{found['s21_error_db']:.3f}", f"{found['iip3_dbm']:.2f}",
                      f"{found['nf_model_db']:.2f}"])
     return list_table(header, rows)
 
@@ -1062,7 +1058,7 @@ def blocks():
         return (worst["corner"], str(worst["code"]), f"{worst['vcb_mv']:.0f}", f"{worst['level_dbm']:.1f}",
                 worst["view"], ", ".join(names[:-1]) + f" and {names[-1]}")
 
-    take(["STAGE", "Q1_UNITS", "CHAIN", "L2_NH", "LF_NH", "LO_NH"], design)
+    take(["STAGE", "Q1_UNITS", "CHAIN", "L2_NH", "LF_NH"], design)
     take(["ELECTRICAL"], lambda: electrical_table(whole(), spec_values(SCHEMATIC)))
     take(["PROJECT_ROWS"], lambda: project_table(whole_project()))
     take(["CROSSING_RF"], lambda: crossing_rf_table(whole_project()))

@@ -1,4 +1,3 @@
-import itertools
 import math
 from dataclasses import dataclass
 
@@ -7,7 +6,6 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMP_K = 290.0
 GIGA = 1e9
-BAND_PARAMETERS = 6  # a1, fhp, f0, q, f1, q1
 
 
 # INPUT CHECKS
@@ -52,8 +50,7 @@ def _positive(value, name):
 
 # BAND SHAPE
 # The model's S21 in the bench fixture: input resistance against the source, the inverting gain
-# with its high-pass pole and two resonant low-pass sections (the stage and the roll-off ladder),
-# and the output resistance into 50 ohm and the detector.
+# with its high-pass pole and resonant low-pass, and the output resistance into 50 ohm and the detector.
 
 @dataclass(frozen=True)
 class Band:
@@ -61,24 +58,20 @@ class Band:
     fhp: float  # Hz
     f0: float  # Hz
     q: float
-    f1: float = 1e18  # Hz, the ladder's section; far above the data, it leaves the stage alone
-    q1: float = 0.7071
 
 
-def shape(freq, fhp, f0, q, f1=1e18, q1=0.7071):
+def shape(freq, fhp, f0, q):
     s = 1j * np.asarray(freq, dtype=float)
     highpass = s / (s + fhp)
     lowpass = 1 / (1 + s / (q * f0) + (s / f0) ** 2)
-    ladder = 1 / (1 + s / (q1 * f1) + (s / f1) ** 2)
-    return highpass * lowpass * ladder
+    return highpass * lowpass
 
 
 def fixture_s21(freq, band, rin=50.0, rout=50.0, z0=50.0, cload=0.0):
     freq = _real(freq, "frequency")
     omega = 2 * np.pi * freq
     load = z0 / (1 + 1j * omega * z0 * cload)
-    response = shape(freq, band.fhp, band.f0, band.q, band.f1, band.q1)
-    return (2 * rin / (rin + z0)) * (-band.a1) * response * load / (rout + load)
+    return (2 * rin / (rin + z0)) * (-band.a1) * shape(freq, band.fhp, band.f0, band.q) * load / (rout + load)
 
 
 def _levenberg_marquardt(residual, start, iterations=300):
@@ -118,7 +111,7 @@ def _levenberg_marquardt(residual, start, iterations=300):
 
 
 def fit_band(freq, s21, rin=50.0, rout=50.0, z0=50.0, cload=0.0):
-    """Gain, high-pass pole, and the resonances and Qs of both sections that best give the measured complex S21.
+    """Gain, high-pass pole, resonance and Q that best give the measured complex S21.
 
     The residual is the complex logarithm of model over measurement, so magnitude (nepers) and
     phase (radians) weigh alike at every frequency given.
@@ -133,8 +126,7 @@ def fit_band(freq, s21, rin=50.0, rout=50.0, z0=50.0, cload=0.0):
         raise ValueError("S21 is zero at some frequency")
 
     def band_of(p):
-        return Band(math.exp(p[0]), math.exp(p[1]) * GIGA, math.exp(p[2]) * GIGA, math.exp(p[3]),
-                    math.exp(p[4]) * GIGA, math.exp(p[5]))
+        return Band(math.exp(p[0]), math.exp(p[1]) * GIGA, math.exp(p[2]) * GIGA, math.exp(p[3]))
 
     def residual(p):
         if np.any(np.abs(p) > 50):
@@ -142,14 +134,15 @@ def fit_band(freq, s21, rin=50.0, rout=50.0, z0=50.0, cload=0.0):
         ratio = np.log(fixture_s21(freq, band_of(p), rin, rout, z0, cload) / s21)
         return np.concatenate((ratio.real, np.angle(np.exp(1j * ratio.imag))))
 
-    # Start from a coarse grid, since a resonance can sit well above the data.
+    # Start from a coarse grid, since the resonance can sit well above the data.
     gain = math.log(2 * float(np.median(np.abs(s21))))
     best = None
-    for fhp, f0, q, (f1, q1) in itertools.product((0.3, 3.0), (5.0, 15.0, 40.0), (0.4, 1.5), ((7.0, 0.6), (30.0, 1.5))):
-        start = [gain, math.log(fhp), math.log(f0), math.log(q), math.log(f1), math.log(q1)]
-        p, cost, converged = _levenberg_marquardt(residual, start)
-        if converged and np.isfinite(cost) and (best is None or cost < best[1]):
-            best = (p, cost)
+    for fhp in (0.3, 1.0, 3.0):
+        for f0 in (5.0, 15.0, 40.0):
+            for q in (0.4, 0.8, 2.0):
+                p, cost, converged = _levenberg_marquardt(residual, [gain, math.log(fhp), math.log(f0), math.log(q)])
+                if converged and np.isfinite(cost) and (best is None or cost < best[1]):
+                    best = (p, cost)
     if best is None:
         raise ValueError("band fit did not converge from any start")
     p, cost = best
@@ -160,19 +153,19 @@ def fit_band(freq, s21, rin=50.0, rout=50.0, z0=50.0, cload=0.0):
 
 @dataclass(frozen=True)
 class BandLaw:
-    """Logarithms of a1, fhp, f0, q, f1 and q1, each a polynomial in the core current."""
+    """Logarithms of a1, fhp, f0 and q, each a polynomial in the core current."""
     coefficients: tuple  # one tuple a parameter, highest power first
     centre: float
     scale: float
 
     def __call__(self, current):
         u = (float(current) - self.centre) / self.scale
-        return Band(*(math.exp(np.polyval(row, u)) for row in self.coefficients))
+        a1, fhp, f0, q = (math.exp(np.polyval(row, u)) for row in self.coefficients)
+        return Band(a1, fhp, f0, q)
 
 
 def _log_band(band):
-    return [math.log(band.a1), math.log(band.fhp / GIGA), math.log(band.f0 / GIGA), math.log(band.q),
-            math.log(band.f1 / GIGA), math.log(band.q1)]
+    return [math.log(band.a1), math.log(band.fhp / GIGA), math.log(band.f0 / GIGA), math.log(band.q)]
 
 
 def fit_band_law(currents, freq, s21_by_code, degree, rin=50.0, rout=50.0, z0=50.0, cload=0.0):
@@ -198,16 +191,16 @@ def fit_band_law(currents, freq, s21_by_code, degree, rin=50.0, rout=50.0, z0=50
     # Start from the code nearest the centre, with flat laws.
     middle = int(np.argmin(np.abs(currents - centre)))
     start_band, _ = fit_band(freq, measured[middle], rin, rout, z0, cload)
-    start = np.zeros((BAND_PARAMETERS, degree + 1))
+    start = np.zeros((4, degree + 1))
     start[:, -1] = _log_band(start_band)
 
     def residual(p):
-        logs = powers @ p.reshape(BAND_PARAMETERS, degree + 1).T
+        logs = powers @ p.reshape(4, degree + 1).T
         if np.any(np.abs(logs) > 50):
             return np.full(2 * measured.size, np.inf)
         parts = []
         for row, record in zip(np.exp(logs), measured):
-            band = Band(row[0], row[1] * GIGA, row[2] * GIGA, row[3], row[4] * GIGA, row[5])
+            band = Band(row[0], row[1] * GIGA, row[2] * GIGA, row[3])
             ratio = np.log(fixture_s21(freq, band, rin, rout, z0, cload) / record)
             parts += [ratio.real, np.angle(np.exp(1j * ratio.imag))]
         return np.concatenate(parts)
@@ -215,8 +208,8 @@ def fit_band_law(currents, freq, s21_by_code, degree, rin=50.0, rout=50.0, z0=50
     p, cost, converged = _levenberg_marquardt(residual, start.ravel())
     if not converged or not np.isfinite(cost):
         raise ValueError("band law fit did not converge")
-    coefficients = p.reshape(BAND_PARAMETERS, degree + 1)
-    coefficients[[1, 2, 4], -1] += math.log(GIGA)  # fitted in GHz
+    coefficients = p.reshape(4, degree + 1)
+    coefficients[1:3, -1] += math.log(GIGA)  # fitted in GHz
     law = BandLaw(tuple(tuple(float(value) for value in row) for row in coefficients), centre, scale)
     worst = 0.0
     for current, record in zip(currents, measured):
@@ -343,7 +336,7 @@ def input_noise(noise_factor, rin=50.0, source_ohms=50.0):
 
 # MODEL CARDS
 
-CARD_KEYS = ("rin", "rout", "a1", "a3", "fhp", "f0", "q", "f1", "q1", "vnoise")
+CARD_KEYS = ("rin", "rout", "a1", "a3", "fhp", "f0", "q", "vnoise")
 
 
 def card(name, parameters):

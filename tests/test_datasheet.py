@@ -98,8 +98,8 @@ def test_stage_known_answer():
 
     # 1.5 fF/um2 and 40 aF/um of edge
     assert values["Cst"] == pytest.approx(74.62e-15, rel=1e-4)
-    assert values["C2"] == pytest.approx(12.9**2 * 1.5e-15 + 4 * 12.9 * 40e-18, rel=1e-9)
-    assert (values["L2"], values["Lf"], values["Lo"]) == pytest.approx((3.5e-9, 3e-9, 2.1e-9))
+    assert values["Cout"] == pytest.approx(50**2 * 1.5e-15 + 4 * 50 * 40e-18, rel=1e-9)
+    assert (values["L2"], values["Lf"]) == pytest.approx((4e-9, 3e-9))
     table = datasheet.stage_table(found)
     assert "     - 3 units" in table and "replica, with 3 Rs and 3 Rb" in table
     assert "   * - Rf\n     - 339 ohm\n     - rppd, 2 x 2.35 um" in table
@@ -114,16 +114,16 @@ def copy_stage(tmp_path):
 def test_stage_missing_device_fails(tmp_path):
     folder = copy_stage(tmp_path)
     out = folder / "lna_out.spice"
-    out.write_text(out.read_text().replace("XC2 VSS RFOUT", "XC9 VSS RFOUT"))
-    with pytest.raises(datasheet.DatasheetError, match="no XC2"):
+    out.write_text(out.read_text().replace("XCout COLL RFOUT", "XC9 COLL RFOUT"))
+    with pytest.raises(datasheet.DatasheetError, match="no XCout"):
         datasheet.stage(folder, folder / "lna_rf.spice")
 
 
 def test_stage_missing_inductor_and_leaf_fail(tmp_path):
     folder = copy_stage(tmp_path)
     top = folder / "lna_rf.spice"
-    top.write_text(top.read_text().replace("XLo LO_A RFOUT VSS lna_ind l=2.1n\n", ""))
-    with pytest.raises(datasheet.DatasheetError, match="no XLo"):
+    top.write_text(top.read_text().replace("XLf LF_A LF_B VSS lna_ind l=3n\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no XLf"):
         datasheet.stage(folder, top)
     (folder / "lna_bias.spice").unlink()
     with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
@@ -152,14 +152,12 @@ def test_device_group_by_nets():
     assert datasheet.device_group("n.xdut.xcore.x2.nsg13_lv_pmos", nets, 9) == "DAC units"
     assert datasheet.device_group("q.xdut.xcore.xgain_xq1_7.qnpn13g2", nets, 9) == "Q1"
     assert datasheet.device_group("r.xdut.xl2.r1", nets, 9) == "L2 loss"
-    assert datasheet.device_group("r.xdut.xlo.r1", nets, 9) == "Lo loss (ladder)"
+    assert datasheet.device_group("r.xdut.xlf.r1", nets, 9) == "Lf loss"
     assert datasheet.device_group("rgnd", nets, 9) == "ground return of the fixture"
 
 
-def test_device_group_ladder_and_replica_chain():
+def test_device_group_capacitors_and_replica_chain():
     nets = datasheet.device_nets(CASES / "datasheet_cells.spice")
-    assert datasheet.device_group("r.xdut.xcore.x30.r1", nets, 9) == "C1 (ladder)"
-    assert datasheet.device_group("r.xdut.xcore.x2219.r1", nets, 9) == "C2 (ladder)"
     assert datasheet.device_group("r.xdut.xcore.x217.r1", nets, 9) == "Cout"
     assert datasheet.device_group("r.xdut.xcore.x4.r1", nets, 9) == "other MIM capacitors"
     assert datasheet.device_group("n.xdut.xcore.x1280.nr1", nets, 9) == "replica's base chain (9 Rb)"

@@ -36,15 +36,11 @@ def test_detector_pole_at_twenty_five_ohms():
 
 def test_band_fit_returns_the_poles_it_was_given():
     freq = np.linspace(1e9, 20e9, 200)
-    given = Band(a1=9.0, fhp=1.8e9, f0=14e9, q=0.9, f1=7e9, q1=1.4)
+    given = Band(a1=9.0, fhp=1.8e9, f0=14e9, q=0.9)
     band, rms = model_fit.fit_band(freq, model_fit.fixture_s21(freq, given, cload=CLOAD), cload=CLOAD)
     assert rms < 1e-6
-    for name in ("a1", "fhp"):
+    for name in ("a1", "fhp", "f0", "q"):
         assert getattr(band, name) == pytest.approx(getattr(given, name), rel=1e-3)
-
-    # The two low-pass sections are interchangeable, so they are compared in order of frequency.
-    sections = sorted([(band.f0, band.q), (band.f1, band.q1)])
-    assert sections == [pytest.approx((7e9, 1.4), rel=1e-3), pytest.approx((14e9, 0.9), rel=1e-3)]
 
 
 def test_band_fit_predicts_the_point_it_left_out():
@@ -242,13 +238,12 @@ def test_input_noise_bad_input(bad):
 
 # MODEL CARDS
 
-CARD = {"rin": 50.0, "rout": 50.0, "a1": 11.4, "a3": 90.0, "fhp": 2.66e9, "f0": 25.4e9, "q": 0.355, "f1": 60e9,
-        "q1": 0.7, "vnoise": 5e-10}
+CARD = {"rin": 50.0, "rout": 50.0, "a1": 11.4, "a3": 90.0, "fhp": 2.66e9, "f0": 25.4e9, "q": 0.355, "vnoise": 5e-10}
 
 
 def test_card_line():
     assert model_fit.card("lna_code16", CARD) == (".model lna_code16 lna rin=50 rout=50 a1=11.4 a3=90 fhp=2.66e+09 "
-                                                  "f0=2.54e+10 q=0.355 f1=6e+10 q1=0.7 vnoise=5e-10")
+                                                  "f0=2.54e+10 q=0.355 vnoise=5e-10")
 
 
 @pytest.mark.parametrize("change", [{"a1": -1.0}, {"q": 0.0}, {"f0": math.nan}, {"a3": "90"}])
@@ -293,7 +288,7 @@ def test_model_s21_is_the_fitted_response(compiled):
     run_model(compiled, "sparam", circuit, ["sp lin 14 2.5g 9g 0", "wrdata sparam.dat S_1_1 S_2_1"])
     data = measure.read_wrdata(compiled / "sparam.dat", ["S_1_1", "S_2_1"])
     freq = np.real(data["frequency"])
-    band = Band(CARD["a1"], CARD["fhp"], CARD["f0"], CARD["q"], CARD["f1"], CARD["q1"])
+    band = Band(CARD["a1"], CARD["fhp"], CARD["f0"], CARD["q"])
     assert data["S_2_1"] == pytest.approx(model_fit.fixture_s21(freq, band, cload=CLOAD), rel=1e-6)
     assert np.abs(data["S_1_1"]) == pytest.approx(np.zeros(freq.size), abs=1e-9)
 

@@ -126,8 +126,8 @@ m=1}
 C {lab_pin.sym} 2500 220 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {2.0 ohm, over half of it body. More of the
 emitter side in rsil than in RE (3.2 ohm), whose
-corners move 27%. With 1/gm 2.9 ohm (27 C, 9 mA) the
-emitter side meets Rf (Rs + RE + 1/gm) = 50^2} 2640 180 0 0 0.25 0.25 {}
+corners move 27%. With 1/gm 2.9 ohm (27 C, 9 mA)
+Rf (Rs + RE + 1/gm) is 47^2, and S11 is -15 dB at tt} 2640 180 0 0 0.25 0.25 {}
 N 700 -270 700 -60 {}
 N 700 -60 700 70 {}
 N 700 70 700 220 {}
@@ -164,21 +164,21 @@ spiceprefix=X}
 C {lab_pin.sym} 700 400 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {100 ohm. Twice that leaves K where it is
 and costs 0.1 dB of NF at slow_hot} 840 230 0 0 0.25 0.25 {}
-T {75 fF. With the ladder K no longer rests on
-this shunt (1.156 at 7 um, 1.160 at 8 um, code 31,
-fast_cold), so it is kept small for noise. The
-layout takes no less than 6.4 um. Bottom plate on VSS} 840 350 0 0 0.25 0.25 {}
+T {75 fF, small for gain and noise. K at code 31,
+fast_cold is 1.090, and 1.113 at 10 um, which costs
+0.26 dB of S21 at 4.5 GHz. The layout takes no
+less than 6.4 um. Bottom plate on VSS} 840 350 0 0 0.25 0.25 {}
 T {FEEDBACK} 300 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 700 -300 2 0 {name=Rf
 w=2e-6
-l=2.35e-6
+l=1.85e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {339 ohm centres 13 dB at 4.5 GHz at tt against
-the ladder's loss and that of Rst, Rb, L2 and Rlf} 840 -330 0 0 0.25 0.25 {}
+T {274 ohm, about 270. With Lf and the trimmed
+core it gives 13.0 dB at 4.5 GHz at tt} 840 -330 0 0 0.25 0.25 {}
 N 700 -330 700 -460 {}
 N 700 -460 900 -460 {}
 N 900 -460 1070 -460 {}

@@ -8,7 +8,6 @@ T {PORTS} -420 -220 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=COLL}
 C {opin.sym} -400 -120 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} -400 -80 0 0 {name=p3 lab=VSS}
-C {iopin.sym} -400 -40 0 0 {name=p4 lab=LO_A}
 T {DC BLOCK} -20 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -120 0 0 {name=Cout
 model=cap_cmim
@@ -17,39 +16,15 @@ l=50e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 0 {name=l1 sig_type=std_logic lab=COLL}
-C {lab_pin.sym} 0 -90 0 0 {name=l2 sig_type=std_logic lab=LO_A}
+C {lab_pin.sym} 0 -90 0 0 {name=l2 sig_type=std_logic lab=RFOUT}
 T {3.76 pF, 13.7 ohm at 3.1 GHz in series
 with the 50 ohm port, under 15 ohm} -20 -60 0 0 0.25 0.25 {}
-T {ROLL-OFF LADDER} 500 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 520 -120 0 0 {name=C1
-model=cap_cmim
-w=15.7e-6
-l=15.7e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 520 -150 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 -90 0 0 {name=l10 sig_type=std_logic lab=LO_A}
-C {sg13g2_pr/cap_cmim.sym} 820 -120 0 0 {name=C2
-model=cap_cmim
-w=12.9e-6
-l=12.9e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 820 -150 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -90 0 0 {name=l12 sig_type=std_logic lab=RFOUT}
-T {Third-order Butterworth near 7.5 GHz in 50 ohm,
-with Lo (2.1 nH, off core) from LO_A to RFOUT.
-C1 0.37 pF and C2 0.25 pF are 0.42 pF less the
-plate, wire and spiral loads, and the detector's
-150 fF for C2. Both top plates return on VSS
-beside the detector, so the ladder's current stays
-on chip} 500 -60 0 0 0.25 0.25 {}
 T {WIRE AND PLATE LOADS} -20 20 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 120 0 0 {name=Cplate_lo_a
+C {sg13g2_pr/cap_cpara.sym} 0 120 0 0 {name=Cplate_rfout
 model=cparasitic
 C=24f
 spiceprefix=X}
-C {lab_pin.sym} 0 90 0 0 {name=l3 sig_type=std_logic lab=LO_A}
+C {lab_pin.sym} 0 90 0 0 {name=l3 sig_type=std_logic lab=RFOUT}
 C {lab_pin.sym} 0 150 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {Cout bottom plate, Metal5 51.2 um square
 7.1 aF/um2 and 27.5 aF/um edge} -20 180 0 0 0.25 0.25 {}

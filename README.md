@@ -12,12 +12,11 @@ the core to 9.0 mA.
 
 ```
                  VDD ──┬── lna_decap (Cbyp, damped bulk decap)
-                       └── L2 3.5 nH (lna_ind, off core) ─────────────┐ COLL
- RFIN ── Cin ──┬── BASE ── Q1 9 x npn13G2 Nx=1 ── COLL ── Cout ── LO_A ── Lo 2.1 nH (off core) ── RFOUT ── detector
-               │           E ── Rs 2.0 ohm + straps ── VSS   │             │                        │
-               │                                             │            C1 0.37 pF ── VSS       C2 0.25 pF ── VSS
+                       └── L2 4 nH (lna_ind, off core) ───────────────┐ COLL
+ RFIN ── Cin ──┬── BASE ── Q1 9 x npn13G2 Nx=1 ── COLL ── Cout ───────┴── RFOUT ── detector
+               │           E ── Rs 2.0 ohm + straps ── VSS   │
                ├── Rst 100 ohm ── Cst 75 fF ── VSS           └── Rsnub 50 ohm ── Csnub 75 fF ── VSS
-               ├── Rf 339 ohm ── LF_B ── Lf 3 nH (off core) ── LF_A ── Cf ── COLL
+               ├── Rf 274 ohm ── LF_B ── Lf 3 nH (off core) ── LF_A ── Cf ── COLL
                │                   └────── Rlf 138 ohm ───────┘
                └── Rb 1.1 kohm ── X ── Cdec ── VSS
                                   X = QR npn13G2 Nx=1 as a diode, 9 Rs, 9 Rb
@@ -26,11 +25,10 @@ the core to 9.0 mA.
 
 The core (gain stage, replica, DAC, reference, output block and decap) is drawn by the Magic
 scripts under `layout/` from the kit's devices, one file a block, with the sizes of each variant
-in its own values file (`layout/values_lower.tcl`). The outline is 497.4 x 344.3 um (171,255
-um2). Every locked row is judged on its extraction. The inductors (L2, Lf and the ladder's Lo)
-stay outside it as lumped models with their substrate capacitance. The roll-off ladder (C1, Lo,
-C2) makes the gain fall above the band, so the detector integrates little noise from outside it,
-and its shunts return on the chip's VSS beside the detector.
+in its own values file (`layout/values_lower.tcl`). The outline is 480.5 x 344.3 um (165,436
+um2, from `make layout`). Every locked row is judged on its extraction. The inductors (L2 and Lf) stay outside it as
+lumped models with their substrate capacitance. The collector drives RFOUT through the DC block
+Cout alone, since the feedback sets S22.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
