@@ -380,3 +380,16 @@ astray. The op now starts from gmin stepping (``option noopiter``), which solves
 the settled transient, and the trim-yield and share readings take the settled transient alone,
 since they feed no small-signal run.
 
+
+Output ladder where the specification names a DC block
+------------------------------------------------------
+The second generation put a roll-off ladder (C1 on LO_A, a 2.1 nH Lo, C2 on RFOUT) between Cout
+and the port for the project's own noise-excess row, and raised Rf to 339 ohm against the
+ladder's in-band loss. The specification has the collector drive the 50 ohm port through its DC
+block alone and Rf at about 270 ohm, and no test read the structure, so every figure passed.
+``tests/test_output_block.py`` now flattens lna_rf and fails on any device but one cap_cmim
+between Q1's collector and RFOUT, and on an Rf more than a tenth from 270 ohm. The ladder is
+out and Rf is 274 ohm. That left the least S21 at slow_hot at 11.29 dB, set by the 3.1 GHz edge
+(extracted, ``signoff sim signoff/lna.toml rf``), and L2 went from 3.5 to 4 nH, whose shunt
+reactance sets that edge, for 11.44 dB. Without the ladder the output noise from 0.1 to 20 GHz
+is 6.3 dB over its in-band part at slow_hot, and that row is open again.

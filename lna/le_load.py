@@ -9,7 +9,7 @@ import numpy as np
 from lna import load_bench, measure, testbench
 from lna.testbench import ROOT, BenchError
 
-FROM_CODE = 11  # the typical part's trimmed code, loaded while idle
+FROM_CODE = 11  # loaded while idle, five codes under the reset code
 TO_CODE = 16
 TONE = 4.5e9
 SOURCE_DBM = -30.0  # available from the 50 ohm source

@@ -10,8 +10,8 @@ application's fixture, aimed at the rows that the stage missed there: the noise 
 Every figure is from the extracted core, nominal (no mismatch), after the tester trim, from
 ``signoff sim signoff/lna.toml rf`` and ``noise`` and ``signoff sim signoff/lna_project.toml wide``
 at the corners named. In attempts 1 to 3 the ladder's shunt capacitors stood as kit cap_cmim
-instances in ``spice/lna_rf.spice`` beside Lo, outside the drawn core. The design now carries
-them in lna_out, drawn.
+instances in ``spice/lna_rf.spice`` beside Lo, outside the drawn core. Attempt 4 takes the ladder
+out again, since the specification has the collector drive the port through its DC block alone.
 
 The stage as landed
 -------------------
@@ -149,7 +149,7 @@ Attempt 3: the low band edge and the centre
 -------------------------------------------
 
 Cin 65 um (6.3 pF) for the match at 3.1 GHz, Cst 7 um, and Rf 2 x 2.35 um (about 345 ohm) to
-centre S21 at 4.5 GHz on 13.0 dB at tt. This is the stage as built.
+centre S21 at 4.5 GHz on 13.0 dB at tt. This was the stage as built until attempt 4.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,80 @@ NF and noise excess are from Rf 2 x 2.45 um, one run before the last step of Rf 
 13.16 dB at tt there). K to 100 GHz reads 1.142 at fast_cold with Rf 2 x 2.45 um. Cin moved S11
 by 0.5 to 0.7 dB and left the droop at 3.1 GHz, which comes from Lf. Lf lets more of Rf's
 feedback through at the bottom of the band, so the gain rises from 3.1 to 5 GHz by design.
+
+Attempt 4: the specification's output block, and L2 for the low edge
+--------------------------------------------------------------------
+
+The ladder is out, so Cout drives RFOUT, and Rf is 2 x 1.85 um (274 ohm, the specification's
+about 270 ohm). With L2 at 3.5 nH the stage read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 4.5 GHz, dB
+     - S21 least, dB
+     - S11 greatest, dB
+     - K to 20 GHz
+   * - tt
+     - 13.00
+     - 12.39
+     - -13.52
+     - 1.116
+   * - slow_hot
+     - 11.89
+     - 11.29
+     - -13.76
+     - 1.152
+   * - fast_cold
+     - 14.09
+     - 13.47
+     - -13.24
+     - 1.092
+
+The centre needed no change, but the least S21 at slow_hot fell 0.11 dB under the ladder stage's
+11.40 dB, at the 3.1 GHz edge. Before changing anything, one term of that edge was moved at a time
+at slow_hot: L2 at 3.8, 4.0 and 4.2 nH read 11.39, 11.44 and 11.49 dB, Cout at 4.4 pF (60 um)
+11.26 dB and Cf at 3.7 pF (50 um) 11.29 dB. L2's shunt reactance sets the edge, and the DC blocks
+do not. L2 went to 4 nH, the largest step that keeps its resonance with Q1 (14 fF at tt) and the
+detector's 150 fF above 6 GHz (6.2 GHz). This is the stage as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 4.5 GHz, dB
+     - S21 least, dB
+     - S11 greatest, dB
+     - NF greatest, dB
+     - Noise excess, dB
+     - K to 20 GHz
+   * - tt
+     - 13.02
+     - 12.55
+     - -15.01
+     - 3.25
+     - 6.39
+     - 1.113
+   * - slow_hot
+     - 11.90
+     - 11.44
+     - -15.16
+     - 4.27
+     - 6.27
+     - 1.148
+   * - fast_cold
+     - 14.12
+     - 13.63
+     - -14.77
+     - 2.44
+     - 6.51
+     - 1.090
+
+K to 100 GHz over the ground and inductor-capacitance sweep reads 1.086 at fast_cold. NF rises
+0.14 dB at slow_hot against attempt 3, since Rf's noise current grows as Rf falls, and NF at
+3.1 GHz reads 4.19 dB there. Without the ladder the gain above the band falls only as the stage
+does (S21 at 10 GHz 11.4 dB at tt), so the noise excess is back above 6 dB.
 
 Where the rows stand
 --------------------
