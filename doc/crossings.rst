@@ -15,10 +15,8 @@ settles within 0.01 us of both ramps at each. Slow MOS with high rppd at 85 C an
 as the corner slow_highres_hot of ``signoff/lna_project.toml``, with the rf rows and 10 samples,
 because its parts trim highest and its DAC units have the least headroom. Fast MOS with low
 rppd trims lowest. With 10 samples at -20 C and 1.32 V on the extracted core (``signoff sim
-benches/crossings.toml rf --corner fast_lowres_cold --samples 10``) the codes ran from 1 to 12,
-so one sample keeps only one code below it. The row that asks for two codes holds the locked
-corners and slow_highres_hot, and this crossing is not among them. Widening the range to give it
-two codes as well would take the fixed units down to about 36.
+benches/crossings.toml rf --corner fast_lowres_cold --samples 10``) the codes ran from 8 to 14,
+inside the two codes that the row keeps at each end.
 
 Trim under mismatch
 -------------------
@@ -114,26 +112,26 @@ with one corner library changed at a time (tester condition, extracted core, thi
      - Reading (mA)
      - Over typical
    * - typical
-     - 10.361
+     - 10.356
      - 1
    * - rppd low (res bcs)
-     - 11.580
+     - 11.573
      - 1.118
    * - rppd high (res wcs)
-     - 9.373
+     - 9.369
      - 0.905
    * - MOS ss, ff
-     - 10.299, 10.424
+     - 10.294, 10.418
      - 0.994, 1.006
    * - HBT wcs, bcs
-     - 10.163, 10.519
+     - 10.161, 10.511
      - 0.981, 1.015
    * - slow_highres_hot
-     - 9.142
-     - 0.882
+     - 9.140
+     - 0.883
    * - fast_lowres_hot
-     - 11.830
-     - 1.142
+     - 11.819
+     - 1.141
 
 The reading goes as R1 to the power -1.05, as a weak-inversion beta multiplier's current does at
 best, and every resistor of the kit moves the same way at a corner, so no mix of them takes the
@@ -175,21 +173,23 @@ before), and a code moves the core by about 2.5% (1.7% before).
    * - slow_highres_hot, 24 fixed units
      - 0
      - 0
-     - 12 to 26
-     - 8.091 to 11.033, 5.83%
-     - -1.11 to +1.05
-     - 2
+     - 13 to 26
+     - 8.065 to 10.851, 5.77%
+     - -0.93 to +0.90
+     - 0
    * - fast_lowres_hot, 24 fixed units
      - 0
      - 0
-     - 3 to 15
-     - 10.378 to 14.489, 6.35%
-     - -1.00 to +1.14
-     - 3
+     - 4 to 15
+     - 10.340 to 14.233, 6.28%
+     - -1.05 to +1.18
+     - 6
 
-Both runs are ``make trim-yield`` on the extracted core, the first on the design before the change.
-The rejected parts needed codes -2.72 and 32.13 at worst. The after-trim error is still beyond one
-step in 5 of 400 parts (the row ``core_after_trim`` stays open). Beyond the rounding it follows
+Both runs are ``make trim-yield`` on the extracted core, the first on the design before the change
+and the second on the present design with its trim constants. The rejected parts needed codes
+-2.72 and 32.13 at worst. The after-trim error is beyond one step in 6 of 400 parts, all at
+fast_lowres_hot, while the row ``core_after_trim`` (10 samples at each of its five corners) reads
+-0.80 to +0.81 steps and is met. Beyond the rounding it follows
 the reading almost exactly within a crossing (correlation 0.97), 0.05 of a step for each 1% that
 the reading is off its crossing's nominal part, so a part 15% off carries 0.75 of a step before it
 is rounded. The procedure takes a high reading for a high reference current, while a core high
@@ -231,7 +231,7 @@ that a part trims to:
      - -6.1 mV, -4.7% at code 18, the code of a reading 0.85 of nominal
 
 From 1.32 to 1.08 V at the trimmed code and 85 C the core current falls 4.44% at
-slow_highres_hot and 4.50% at slow_hot (5.09% at tt and 27 C). At slow_highres_hot the DAC's diode
+slow_highres_hot and 4.50% at slow_hot (5.08% at tt and 27 C). At slow_highres_hot the DAC's diode
 current falls 0.64%, the fixed units lose 3.2% more against it, and the core 0.77% against its
 replica (a what-if run of the same netlist by hand). Most of the units' loss is their output
 conductance at L = 1 um rather than the saturation knee: with half of Rb, a what-if copy of the

@@ -302,9 +302,9 @@ Findings on the revised plan
      - serious
      - ``make trim-constants`` measures the fixed units from the core currents at codes 0 and
        31. A test compares them with the netlisted lna_dac. The row on the core current after
-       trim is unmet in 3 of 40 samples.
-     - ``tests/test_trim.py``; ``core_after_trim`` in ``signoff/pending``;
-       ``doc/attempts/core_after_trim.rst``.
+       trim is met in the whole run (-0.80 to +0.81 steps over 50 samples), and 6 of 400 parts
+       of ``make trim-yield`` are beyond one step.
+     - ``tests/test_trim.py``; ``core_after_trim``; ``doc/attempts/core_after_trim.rst``.
    * - F3
      - A model fitted at the compared points measures only its fit.
      - serious
@@ -390,8 +390,9 @@ unless a row names another run. The rows of the next section give today's figure
    * - G4
      - The gain did not roll off above the band (noise excess 6.5 dB).
      - serious in use
-     - Not fixed. An output ladder gave 3.7 to 4.2 dB but went unstable through the ground
-       return. The excess is 5.6 dB, and the row stays open with three attempts.
+     - Not fixed. A roll-off ladder into the detector met the row on the application's
+       fixture, but the specification has the collector drive the port through its DC block
+       alone, so the ladder is out (L1). The excess is 6.27 to 6.51 dB, and the row is open.
      - ``noise_excess_wide`` at five corners.
    * - G5
      - At ff MOS, low rppd and best-case HBT at 85 C and 1.32 V a sample trimmed to code 1.
@@ -487,11 +488,11 @@ this design.
        terminations (S-parameter ports, both ends terminated, driven from a source node, and both
        ports on the board for a test chip), chosen by a ``termination`` parameter. The output
        port, its load and the detector return on the chip's VSS, and only the source crosses the
-       ground model. Every bench takes it. On this fixture the stage gained a roll-off ladder
-       and a lighter stabiliser (three attempts in ``doc/attempts/application_fixture.rst``).
-       K to 100 GHz over the ground and inductor-capacitance sweep is 1.142 least (fast_cold), and the noise
-       excess 3.21 to 3.58 dB. With both ports on the board, K falls under 1.05 from 0.01 nH of common
-       ground, so the datasheet asks a test fixture for none.
+       ground model. Every bench takes it. On this fixture the stabiliser was sized again
+       (attempts in ``doc/attempts/application_fixture.rst``). K to 100 GHz over the ground and
+       inductor-capacitance sweep is 1.086 least (fast_cold). With both ports on the board, K
+       falls to 0.62 at 0.01 nH of common ground, so the datasheet asks a test fixture for none.
+       The output noise to 20 GHz is 6.27 to 6.51 dB over its in-band part, so that row is open.
      - ``rollett_k_wide``, ``rollett_k_wide_margin``, ``noise_excess_wide``; ``make
        package-sweep``.
    * - J2
@@ -565,11 +566,12 @@ this design.
        supply row, and a lower Rb raised its sensitivity, so what the trim must cover was not
        shrunk. The range was widened with a coarser step instead: 24 fixed DAC units of 504/1 um
        (about 2.5% a code), R1 1.02 um wide and MN3 of eleven 10 um fingers, with the trim
-       constants made again. ``make trim-yield`` on this design, 200 fixed-seed samples at each
-       crossing: no part rejected and none outside codes 2 to 29 (codes 12 to 27 at
-       slow_highres_hot, 3 to 16 at fast_lowres_hot), where the stage before read 4 rejected
-       and 10 outside. After trim, 12 of 400 parts are beyond one step of 9.0 mA (-1.10 to
-       +1.28 steps), so ``core_after_trim`` stays open.
+       constants made again. ``make trim-yield`` on the present design, 200 fixed-seed samples at
+       each crossing: no part rejected and none outside codes 2 to 29 (codes 13 to 26 at
+       slow_highres_hot, 4 to 15 at fast_lowres_hot), where the stage before the wider range
+       read 4 rejected and 10 outside. After trim, 6 of 400 parts are beyond one step of 9.0 mA
+       (-1.05 to +1.18 steps, all at fast_lowres_hot), while ``core_after_trim`` reads -0.80 to
+       +0.81 steps over its 50 samples and is met.
      - ``make trim-yield``; ``trim_code_margin`` and ``core_after_trim`` at both crossings.
    * - K3
      - The wide-band row swept only the source's ground, so a lighter stabiliser could lower the
@@ -586,3 +588,8 @@ this design.
        deck and every string of the bench scripts for an element that ties RFOUT to the board or
        writes its own supply, ground, port, source or load.
      - ``tests/test_fixture.py``.
+   * - L1
+     - The collector reached RFOUT through a roll-off ladder, and Rf was 339 ohm.
+     - moderate
+     - The ladder is out, Cout drives RFOUT, Rf is 274 ohm, and L2 is 4 nH for the band edge.
+     - ``tests/test_output_block.py``.

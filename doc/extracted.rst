@@ -8,11 +8,10 @@ half of Rs, 1.07 ohm for QR and 0.20 ohm for Rse's return). It also joins the DA
 fingers into the schematic's devices. The schematic view is the xschem leaves with their
 estimated wire and plate loads and without the straps.
 
-The first table is the first generation's (eight Q1 units, an ideal ground in the fixture): its
-extracted figures are from that generation's ``signoff run signoff/lna.toml``, the schematic ones
-from ``make schematic-run`` (``signoff sim benches/schematic.toml``), on that design. Both trim each
-part as the tester does. The worst corner is over tt, slow_hot, slow_cold, fast_hot and
-fast_cold.
+The extracted figures are from the whole ``signoff run signoff/lna.toml`` of the present design,
+the schematic ones from ``make schematic-run`` (``signoff sim benches/schematic.toml``) on the same
+design. Both trim each part as the tester does. The worst corner is over tt, slow_hot, slow_cold,
+fast_hot and fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -23,37 +22,37 @@ fast_cold.
      - Schematic, worst
      - Extracted, worst
    * - S21, least over 3.1 to 6 GHz
-     - 12.54 dB
-     - 12.39 dB
-     - 11.39 dB, slow_hot
-     - 11.23 dB, slow_hot
+     - 12.70 dB
+     - 12.55 dB
+     - 11.56 dB, slow_hot
+     - 11.44 dB, slow_hot
    * - S21 at 4.5 GHz, 10 samples a corner
-     - 13.03 to 13.25 dB
-     - 12.91 to 13.17 dB
-     - 11.86 to 14.44 dB
-     - 11.73 to 14.35 dB
+     - 13.07 to 13.23 dB
+     - 12.92 to 13.16 dB
+     - 11.97 to 14.37 dB
+     - 11.80 to 14.25 dB
    * - S11, greatest over 3.1 to 6 GHz
-     - -12.26 dB
-     - -11.73 dB
-     - -11.90 dB, fast_hot
-     - -11.43 dB, fast_hot
+     - -16.27 dB
+     - -15.01 dB
+     - -15.81 dB, fast_hot
+     - -14.59 dB, fast_hot
    * - Noise figure, greatest over 3.1 to 6 GHz
-     - 3.69 dB
-     - 3.80 dB
-     - 4.82 dB, slow_hot
-     - 4.93 dB, slow_hot
+     - 3.15 dB
+     - 3.25 dB
+     - 4.16 dB, slow_hot
+     - 4.27 dB, slow_hot
    * - Rollett K, least to 20 GHz
-     - 1.138
-     - 1.145
-     - 1.109, fast_cold
-     - 1.116, fast_cold
+     - 1.108
+     - 1.113
+     - 1.086, fast_cold
+     - 1.090, fast_cold
 
-The extraction costs 0.15 dB of S21 and adds 0.11 dB of noise figure. Most of both is the 0.17
-ohm of emitter strap and return that the schematic does not carry, which degenerates the
-stage and adds its own noise. The DAC's wiring (9.7 pF over the whole core) sits on nodes that
-RF does not reach. The slow_hot noise figure is left 0.07 dB inside its limit, the tightest
-margin of the design. The samples differ between the views, since the fixed seeds give each
-device its draw in netlist order.
+The extraction costs 0.12 to 0.15 dB of S21 and adds 0.10 to 0.11 dB of noise figure. The
+schematic carries none of the emitter straps and returns that the extraction puts back, which
+degenerate the stage and add their own noise, and its estimated wire loads differ from the drawn
+ones. The DAC's wiring (9.7 pF over the whole core) sits on nodes that RF does not reach. The
+samples differ between the views, since the fixed seeds give each device its draw in netlist
+order.
 
 Magic gives the body of each of the 19 poly resistors a net of its own, which signoff ties to
 ground through 1e15 ohm, so the simulation leaves out the body's capacitance: 11.6 fF on R1 under
@@ -62,54 +61,3 @@ Cdec's bottom plate, 3.5 fF on Rdamp, 2.8 fF on the two Rs pieces, 0.8 fF on eac
 emitter, 0.2 fF to the collector and nothing to RFOUT. ``make layout-extract`` fails on any
 other net that reaches no device (``layout/floating.py``, which knows a body by its PolyRes in
 the GDS), so no piece of floating metal is drawn.
-
-First and second generation
----------------------------
-
-Both generations on the extracted core in the fixture with its 0.1 nH ground return, after the
-tester trim. The first generation's figures are from ``signoff sim`` of the rf, wide and noise
-benches on its extraction with the new fixture (no mismatch). The second generation's are from
-the whole ``signoff run`` of ``signoff/lna.toml`` and ``signoff/lna_project.toml``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - First, tt
-     - Second, tt
-     - First, fast_cold
-     - Second, fast_cold
-   * - S21, least over 3.1 to 6 GHz
-     - 12.52 dB
-     - 12.36 dB
-     - 13.76 dB
-     - 13.55 dB
-   * - S11, greatest over 3.1 to 6 GHz
-     - -14.40 dB
-     - -13.10 dB
-     - -14.28 dB
-     - -13.35 dB
-   * - NF, greatest over 3.1 to 6 GHz
-     - 3.72 dB
-     - 3.58 dB
-     - 2.80 dB
-     - 2.70 dB
-   * - K, least to 20 GHz
-     - 1.005
-     - 1.124
-     - 0.957
-     - 1.091
-   * - K, least to 100 GHz over the ground sweep
-     - 0.767
-     - 0.807
-     - 0.727
-     - 0.774
-   * - Output noise 0.1 to 20 GHz over its in-band part
-     - 6.00 dB
-     - 5.64 dB
-     - 5.98 dB
-     - 5.59 dB
-
-At slow_hot NF went from 4.83 to 4.66 dB and the least S21 from 11.34 to 11.20 dB. S21 at 10 GHz
-at tt is 9.8 dB (11.6 dB in the first generation's run with the ideal ground), since the lower
-Rlf weakens Lf's lift above the band.

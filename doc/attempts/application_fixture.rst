@@ -265,20 +265,21 @@ does (S21 at 10 GHz 11.4 dB at tt), so the noise excess is back above 6 dB.
 Where the rows stand
 --------------------
 
-The whole ``signoff run signoff/lna_project.toml`` on the stage as built (with the trim range of
-24 fixed DAC units, extracted core, 10 samples where the row asks) gives:
+The whole ``signoff run signoff/lna_project.toml`` on the stage as built (attempt 4, with the trim
+range of 24 fixed DAC units, extracted core, 10 samples where the row asks) gives:
 
-- noise excess 3.21 to 3.58 dB at the five corners, met;
-- NF greatest 4.13 dB at slow_hot against the 4.5 dB margin, met;
-- K to 100 GHz over the ground and inductor-capacitance sweep 1.142 least (fast_cold), and
-  |delta| 0.980 greatest, both met with the 1.05 margin;
-- S21 at 4.5 GHz 11.70 to 14.37 dB over 50 samples, 13 of them outside 12.0 to 14.0 dB, so the
+- noise excess 6.27 to 6.51 dB at the five corners against 4 dB, missed, since the ladder that
+  held it is out;
+- NF greatest 4.27 dB at slow_hot against the 4.5 dB margin, met;
+- K to 100 GHz over the ground and inductor-capacitance sweep 1.086 least (fast_cold), and
+  |delta| 0.961 greatest, both met with the 1.05 margin;
+- S21 at 4.5 GHz 11.80 to 14.25 dB over 50 samples, 18 of them outside 12.0 to 14.0 dB, so the
   window margin stays open. Three attempts aimed at the HBT corner's mechanism (re) are in
   "Second-generation gain stage", made on this fixture, and none brings the spread under 2 dB;
-- S21 least 11.40 dB at slow_hot against 11.5 dB, set by the 3.1 GHz edge, so that margin stays
+- S21 least 11.44 dB at slow_hot against 11.5 dB, set by the 3.1 GHz edge, so that margin stays
   open too.
 
-Over 30 fixed-seed samples (the corners and seeds of ``make window-30``, run as ``signoff sim
-signoff/lna.toml rf --corner slow_hot --samples 30`` and the same at fast_cold) S21 at 4.5 GHz
-reads 11.70 to 12.15 dB at slow_hot and 13.88 to 14.37 dB at fast_cold, so the specification's
-window keeps 0.20 dB at the low edge and 0.13 dB at the high one.
+Over 30 fixed-seed samples (``signoff sim signoff/lna.toml rf --corner slow_hot,fast_cold
+--samples 30``, the corners and seeds of ``make window-30``) S21 at 4.5 GHz reads 11.62 to 12.06
+dB at slow_hot and 13.90 to 14.26 dB at fast_cold, so the specification's window keeps 0.12 dB at
+the low edge and 0.24 dB at the high one.

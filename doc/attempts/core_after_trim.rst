@@ -67,3 +67,11 @@ error larger. The tester takes one reading, so the two causes cannot be told apa
 stays unmet and stands in ``signoff/pending``. On the schematic the product's procedure gave -1.18
 steps at worst (4 of 40 outside), on the extracted core -1.73 (3 of 40). The best of the attempts, beta 0.5, gave -1.09 (3 of 40) and was not taken
 in, since its share was chosen on the same samples that judge it.
+
+Where the row stands
+--------------------
+On the present design (the collector on RFOUT through Cout alone, L2 at 4 nH, and the trim
+constants made again for it) the whole ``signoff run signoff/lna_project.toml`` reads -0.80 to
++0.81 steps over the row's 50 samples, so the row is met and binding. ``make trim-yield`` (200
+fixed-seed samples at each trim crossing, extracted core) still finds 6 of 400 parts beyond one
+step, -1.05 to +1.18, all at fast_lowres_hot.

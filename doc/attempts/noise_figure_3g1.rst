@@ -52,6 +52,7 @@ Result
 
 The row stayed unmet on the first generation, at 4.55 dB at slow_hot. The second generation took
 the emitter count instead (nine Nx = 1 units), and on the application's fixture, with the roll-off
-ladder and a lighter Cst, reads 3.99 dB at slow_hot in the whole run of ``signoff/lna.toml``, so the
-stretch row is met (see "The second generation on the application's
-fixture").
+ladder, Rf at 339 ohm and a lighter Cst, read 3.99 dB at slow_hot. The present design has the
+specification's output block and Rf at 274 ohm (attempt 4 of "The second generation on the
+application's fixture"), and reads 4.19 dB at slow_hot in the whole run of ``signoff/lna.toml``,
+so the stretch row is missed again. Rf's noise current at the base grows as Rf falls.

@@ -61,9 +61,7 @@ samples take 10 fixed-seed mismatch samples at each. `signoff/lna.toml` ends SIG
 its three planted faults caught.
 
 The tables between the markers are written by `make datasheet` from those runs, with the
-schematic column from `make schematic-run`. The generator could not be run on this design yet
-(its LE-load record was not remade), so they hold the figures of the same whole runs summarised
-without it, and without the schematic column.
+schematic column from `make schematic-run`.
 
 <!-- results: written by make datasheet -->
 | Figure | Limit | Extracted, tt | Extracted, all corners | Status |
@@ -155,12 +153,11 @@ these limits.
 
 ### Bench times
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit c372c00, the design as it
-stands), with the builds, the tests and the three configurations, took 28.0 minutes of wall time
-and 140 core-minutes on 8 cores, with one other simulation running beside it. That is over the 16
-minutes planned: the roll-off ladder's model fit, the second layout fault and the rf rows at both
-trim crossings added time, and the start-up and pulse decks were not shortened. The table below
-is the second generation's before the application's fixture, with the budgets of the plan.
+The last whole `.ci/run` on a clean clone with an empty HOME (commit 037e7f1, the design as it
+stands), with the builds, the tests and the three configurations, took 16.6 minutes of wall time
+and 76 core-minutes on 8 cores, with the one-thread LE-load record running beside it. The table
+below gives each bench's run at tt in that sign-off (the span of its files' times), with the
+budgets of the plan.
 
 <!-- bench times: written by make datasheet -->
 | Bench | Time | Budget |
@@ -181,7 +178,7 @@ gate-level trim register):
 
     make sim
 
-It prints the pulse row (energy gain into the detector load, 12.98 dB at tt on the extracted
+It prints the pulse row (energy gain into the detector load, 13.01 dB at tt on the extracted
 core) and leaves its run folder under `build/sim/`. signoff's line reads "on the schematic"
 because the trim register is a gate-level netlist with no layout; the core in that run is the
 extraction.
@@ -192,7 +189,7 @@ benches' helpers, about 40 seconds once the netlists are built):
     make test
 
 Run the tests and the whole sign-off of every configuration, then print the open items (this
-is what CI runs, about 28 minutes on 8 cores):
+is what CI runs, about 17 minutes on 8 cores):
 
     make check
 
