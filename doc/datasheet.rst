@@ -11,15 +11,19 @@ impulse-radio UWB transceiver. It drives the pulse detector (150 fF) directly an
 Design
 ------
 
-The gain stage is one common-emitter npn13G2 stage, drawn as eight unit devices, with
-shunt-series feedback. Rf (rppd) and the series inductor Lf set the input match and the gain,
-Rs sits in the emitter, and L2 loads the collector, which drives the 50 ohm output through a
-MIM DC block. Rst with Cst at the input holds the stage stable at every code.
+The gain stage is one common-emitter npn13G2 stage, drawn as 9 unit devices, with
+shunt-series feedback. Rf (rppd) with the series inductor Lf sets the input match and the gain,
+Rs (rsil) sits in the emitter with the drawn straps, and L2 loads the collector. Rlf across Lf
+and the collector snubber damp the stage above the band, and Rst with Cst at the input holds it
+stable at every code. The collector drives the 50 ohm port and the detector directly through the
+DC block Cout, since the feedback sets S22.
 
-The base voltage comes from a diode-connected replica (one npn13G2 unit) through Rb. A PTAT
-beta-multiplier reference feeds a 5-bit binary PMOS current DAC with fixed units, and the DAC
-feeds the replica, so the code sets the core current and with it the gain's roll-off at the top
-of the band. The code is loaded through a serial register (lna_trim) and resets to 16.
+The base voltage comes from a diode-connected replica (QR, one Q1 unit) through Rb. The replica's
+emitter resistor is 9 Rs and its base reaches X through 9 Rb, so the emitter and base
+drops of the core are copied and the core's beta drops out. A PTAT beta-multiplier reference
+feeds a 5-bit binary PMOS current DAC with fixed units, and the DAC feeds the replica, so the
+code sets the core current and with it the gain's roll-off at the top of the band. The code is
+loaded through a serial register (lna_trim) and resets to 16.
 
 A part is trimmed once on the tester. The supply current is read at the reset code at 27 C and
 1.2 V, and the production procedure picks the code that brings the core to its target. The
@@ -28,22 +32,174 @@ current.
 
 ::
 
-                 VDD ──┬── lna_decap (Cbyp, damped bulk decap)
-                       └── L2 (lna_ind, off core) ──────────────────────┐ COLL
- RFIN ── Cin ──┬── BASE ── Q1 8 x npn13G2 Nx=1 ── COLL ── lna_out (Cout) ┴── RFOUT
-               │           E ── Rs ── VSS                │    └── Rsnub ── Csnub ── VSS
-               ├── Rst ── Cst ── VSS                     │
-               ├── Rf ── LF_B ── Lf (off core) ── LF_A ── Cf ──┘
-               │            └─────── Rlf ──────────┘
-               └── Rb ── X ── Cdec ── VSS
-                         X = QR npn13G2 Nx=1 as a diode
- lna_iref (PTAT) ── lna_dac (fixed + code units) ── X        TRIM4..TRIM0 ── lna_trim ── SCK, SDI, LE, RST_N
+                    VDD ──┬── lna_decap (Cbyp, damped bulk decap)
+                          └── L2 (lna_ind, off core) ─────────────────┐
+    RFIN ── Cin ──┬── BASE ── Q1 ── COLL ─────────────────────────┬───┴── Cout ── RFOUT ── detector
+                  │           E                                   │
+                  │           Rs                                  ├── Rsnub ── Csnub ── VSS
+                  │           VSS                                 │
+                  ├── Rst ── Cst ── VSS                           │
+                  ├── Rf ── LF_B ── Lf (off core) ── LF_A ── Cf ──┘
+                  │           └────── Rlf ─────────────┘
+                  └── Rb ── X ── Cdec ── VSS
+                            X = QR (one Q1 unit) as a diode, with its emitter resistor and base chain
+    lna_iref (PTAT) ── lna_dac (fixed + code units) ── X        TRIM4..TRIM0 ── lna_trim ── SCK, SDI, LE, RST_N
+
+The devices and their values below are read from the leaf netlists (``make netlist``) and from
+``spice/lna_rf.spice``. Resistors and capacitors are given at the kit's typical values at 27 C,
+worked from their drawn sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Value
+     - Drawn as
+     - Leaf
+     - Role
+   * - Q1
+     - 9 units
+     - npn13G2, Nx = 1
+     - lna_gain
+     - gain stage
+   * - QR
+     - 1 unit
+     - npn13G2, Nx = 1
+     - lna_bias
+     - replica, with 9 Rs and 9 Rb
+   * - Rf
+     - 274 ohm
+     - rppd, 2 x 1.85 um
+     - lna_gain
+     - feedback resistor
+   * - Rs
+     - 2.00 ohm
+     - rsil, 10 x 1.57 um
+     - lna_gain
+     - emitter resistor, before the straps
+   * - Cin
+     - 6.35 pF
+     - cap_cmim, 65 x 65 um
+     - lna_gain
+     - input DC block
+   * - Rst
+     - 100 ohm
+     - rppd, 2 x 0.5 um
+     - lna_gain
+     - input stabiliser
+   * - Cst
+     - 75 fF
+     - cap_cmim, 7 x 7 um
+     - lna_gain
+     - input stabiliser
+   * - Rlf
+     - 138 ohm
+     - rppd, 2 x 0.8 um
+     - lna_gain
+     - damping across Lf
+   * - Cf
+     - 2.41 pF
+     - cap_cmim, 40 x 40 um
+     - lna_gain
+     - feedback DC block
+   * - Rsnub
+     - 50 ohm
+     - rppd, 4 x 0.5 um
+     - lna_gain
+     - collector snubber
+   * - Csnub
+     - 75 fF
+     - cap_cmim, 7 x 7 um
+     - lna_gain
+     - collector snubber
+   * - Cout
+     - 3.76 pF
+     - cap_cmim, 50 x 50 um
+     - lna_out
+     - output DC block
+   * - Rb
+     - 1.10 kohm
+     - rppd, 1 x 4 um
+     - lna_bias
+     - replica to the core's base
+   * - Cdec
+     - 5.41 pF
+     - cap_cmim, 60 x 60 um
+     - lna_bias
+     - replica node decoupling
+   * - L2
+     - 4 nH
+     - lna_ind, off the core
+     - lna_rf
+     - collector load
+   * - Lf
+     - 3 nH
+     - lna_ind, off the core
+     - lna_rf
+     - series feedback
 
 The core (gain stage, replica, DAC, reference, output block and decap) is drawn as one layout.
-L2 and Lf stay outside it as lumped inductors with a Q of 10 at 4.5 GHz.
+L2 and Lf (4 and 3 nH) stay outside it as lumped inductors with a Q of
+10 at 4.5 GHz and their substrate capacitance.
 
 .. image:: lna_core_layout.png
    :width: 480
+
+Ground and supply
+-----------------
+
+The IP needs a ground of 0.1 nH or less between the chip's VSS and the board, and one
+VDD pad through a bond wire of about 1 nH. Every bench runs on the application's
+fixture (``benches/fixture.inc``). The 50 ohm source is referred to the board, and the output
+port and the detector's 150 fF return on the chip's VSS, as the on-chip detector does. The
+wide-band stability row sweeps the ground at 0, 0.1 and 0.2 nH. With bond wires of about 1 nH,
+that ground takes many VSS pads bonded in parallel, or a grounded paddle with down-bonds.
+
+A test chip with both ports on the board shares the ground between the source and the load.
+A test fixture may have no common ground, so the ports' grounds must land on the chip. The allowance is the largest common ground at which K stays at or above
+1.05 from 0.1 to 100 GHz at fast_cold, code 31, and
+K falls under the margin from 0.01 nH (least K 0.623). From ``make package-sweep`` (extracted core, inductor capacitance at half, once
+and twice its estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common ground (nH)
+     - K, least
+     - \|delta\|, greatest
+   * - 0.00
+     - 1.094
+     - 0.954
+   * - 0.01
+     - 0.623
+     - 0.954
+   * - 0.02
+     - 0.654
+     - 0.954
+   * - 0.03
+     - 0.669
+     - 0.954
+   * - 0.04
+     - 0.678
+     - 0.954
+   * - 0.05
+     - 0.684
+     - 0.967
+   * - 0.06
+     - 0.688
+     - 0.985
+   * - 0.07
+     - 0.692
+     - 0.999
+   * - 0.08
+     - 0.695
+     - 1.010
+   * - 0.09
+     - 0.698
+     - 1.018
+   * - 0.10
+     - 0.700
+     - 1.025
 
 Ports
 -----
@@ -104,74 +260,74 @@ the tt figure, or the median of its samples.
      - greatest
    * - S21, least from 3.1 to 6 GHz, after trim (``s21_band``)
      - >= 10 dB
-     - 11.23
-     - 12.39
-     - 13.58
+     - 11.44
+     - 12.55
+     - 13.63
      - slow_hot
      - met
-     - 11.39
-     - 12.53
-     - 13.71
+     - 11.56
+     - 12.70
+     - 13.76
    * - S11, greatest from 3.1 to 6 GHz, after trim (``s11_band``)
      - <= -6 dB
-     - -11.99
-     - -11.73
-     - -11.43
+     - -15.35
+     - -15.01
+     - -14.59
      - fast_hot
      - met
-     - -12.57
-     - -12.26
-     - -11.90
+     - -16.70
+     - -16.27
+     - -15.81
    * - Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code (``rollett_k``)
      - >= 1
-     - 1.116
-     - 1.145
-     - 1.188
+     - 1.090
+     - 1.113
+     - 1.148
      - fast_cold
      - met
-     - 1.109
-     - 1.138
-     - 1.179
+     - 1.086
+     - 1.108
+     - 1.142
    * - Rollett |delta|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code (``rollett_delta``)
      - <= 1
-     - 0.944
-     - 0.956
-     - 0.966
+     - 0.926
+     - 0.941
+     - 0.953
      - fast_cold
      - met
-     - 0.944
-     - 0.956
-     - 0.966
+     - 0.926
+     - 0.941
+     - 0.953
    * - S21 at 4.5 GHz after trim, every corner under mismatch (``s21_4g5_trimmed``)
      - >= 11.5, <= 14.5 dB
-     - 11.73
-     - 13.01
-     - 14.35
+     - 11.80
+     - 13.06
+     - 14.25
      - fast_cold sample 7
      - met
-     - 11.78
-     - 13.09
-     - 14.39
+     - 11.97
+     - 13.17
+     - 14.37
    * - S21 at 4.5 GHz at the mid code, before trim: the spread that trim removes (``s21_4g5_untrimmed``)
      - >= 11.5, <= 14.5 dB (stretch)
-     - 11.79
-     - 13.25
-     - 14.43
-     - fast_cold sample 7
+     - 11.88
+     - 13.05
+     - 14.22
+     - fast_cold sample 1
      - met (stretch)
-     - 12.06
-     - 13.23
-     - 14.45
+     - 12.14
+     - 13.27
+     - 14.56
    * - Core current over replica current, error against the drawn ratio (``mirror_ratio``)
      - none (stretch)
-     - -15.96
-     - 4.11
-     - 12.97
+     - -11.38
+     - 2.30
+     - 12.44
      - fast_cold sample 8
      - printed
-     - -6.74
-     - 0.05
-     - 11.12
+     - -4.23
+     - 2.54
+     - 25.96
    * - Supply current after trim, from a settled transient (``supply_current``)
      - <= 12.5 mA
      - 10.11
@@ -179,64 +335,64 @@ the tt figure, or the median of its samples.
      - 10.11
      - tt
      - met
-     - 10.14
-     - 10.14
-     - 10.14
+     - 10.16
+     - 10.16
+     - 10.16
    * - Noise figure from .noise, greatest from 3.1 to 6 GHz, after trim, source at 290 K (``noise_figure``)
      - <= 5 dB
-     - 2.86
-     - 3.80
-     - 4.93
+     - 2.44
+     - 3.25
+     - 4.27
      - slow_hot
      - met
-     - 2.77
-     - 3.69
-     - 4.82
+     - 2.35
+     - 3.15
+     - 4.16
    * - Noise figure from .noise at 3.1 GHz, after trim, source at 290 K (``noise_figure_3g1``)
      - <= 4 dB (stretch)
-     - 2.60
-     - 3.47
-     - 4.55
+     - 2.39
+     - 3.19
+     - 4.19
      - slow_hot
      - missed, 1 of 5 outside (stretch)
-     - 2.54
-     - 3.41
-     - 4.48
+     - 2.34
+     - 3.13
+     - 4.13
    * - Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code (``pulse_gain_typical``)
      - >= 10 dB
-     - 13.09
-     - 13.09
-     - 13.09
+     - 13.01
+     - 13.01
+     - 13.01
      - tt
      - met
-     - 13.25
-     - 13.25
-     - 13.25
+     - 13.18
+     - 13.18
+     - 13.18
    * - Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code (``pulse_gain``)
      - >= 10 dB
-     - 12.02
-     - 13.09
-     - 14.14
+     - 12.01
+     - 13.01
+     - 13.97
      - slow_hot
      - met
      - 12.19
-     - 13.25
-     - 14.29
+     - 13.18
+     - 14.12
    * - Core current within 5% of final after the end of a supply ramp from 0 V, the slower of 10 us and 1 ms ramps (``startup``)
      - <= 5 us
      - 0.000
      - 0.000
-     - 0.052
+     - 0.051
      - fast_cold
      - met
      - 0.000
      - 0.008
-     - 0.096
+     - 0.093
    * - Verilog-A model against transistors, |S21| difference at 4.5 GHz, worst of codes 0, 16, 31 and the trimmed code (``model_agreement``)
      - <= 0.5 dB
-     - 0.04
+     - 0.03
      - 0.08
-     - 0.10
+     - 0.12
      - fast_hot
      - met
      - not in that run
@@ -244,9 +400,9 @@ the tt figure, or the median of its samples.
      - 
    * - Input third-order intercept at 4.5 GHz, from the model (``iip3``)
      - >= -10 dBm (stretch)
-     - 0.30
-     - 2.19
-     - 4.09
+     - 0.00
+     - 1.90
+     - 3.77
      - fast_cold
      - met (stretch)
      - not in that run
@@ -304,9 +460,9 @@ the tt figure, or the median of its samples.
      - 
 
 The corners pair slow MOS with worst-case HBT and MIM and low rppd, and fast MOS with best-case
-HBT and MIM and high rppd. Slow runs at 1.08 V and fast at 1.32 V, each at -20 and 85 C. The
-source is 50 ohm, and RFOUT is loaded with 50 ohm and 150 fF. Noise figures are from ``.noise``
-with the source at 290 K and the output termination's noise left out.
+HBT and MIM and high rppd. Slow runs at 1.08 V and fast at 1.32 V, each at -20 and 85 C. Every
+bench runs on the application's fixture (see Ground and supply). Noise figures are from
+``.noise`` with the source at 290 K and the output termination's noise left out.
 
 The project's own rows, from one whole ``signoff run signoff/lna_project.toml``, extracted core:
 
@@ -323,73 +479,155 @@ The project's own rows, from one whole ``signoff run signoff/lna_project.toml``,
      - Status
    * - Code picked by the production procedure, two codes left at each end of 0..31 (``trim_code_margin``)
      - >= 2, <= 29
-     - 4
-     - 10
-     - 28
-     - slow_highres_hot sample 1
+     - 8
+     - 14
+     - 25
+     - slow_highres_hot sample 7
      - met
    * - Core current at 27 C and 1.2 V at the trimmed code, off 9.0 mA in steps of the code (``core_after_trim``)
      - >= -1, <= 1
-     - -1.728
-     - 0.235
-     - 0.979
-     - fast_hot sample 10
-     - missed, 3 of 40 outside
-   * - Rollett K, least from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, inductor capacitance x0.5, 1, 2 (``rollett_k_wide``)
+     - -0.799
+     - -0.020
+     - 0.806
+     - fast_hot sample 1
+     - met
+   * - Rollett K, least from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 (``rollett_k_wide``)
      - >= 1
-     - 1.113
-     - 1.143
-     - 1.197
+     - 1.086
+     - 1.109
+     - 1.144
      - fast_cold
      - met
-   * - Rollett |delta|, greatest from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, inductor capacitance x0.5, 1, 2 (``rollett_delta_wide``)
+   * - Rollett |delta|, greatest from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 (``rollett_delta_wide``)
      - <= 1
-     - 0.941
-     - 0.956
-     - 0.966
+     - 0.955
+     - 0.958
+     - 0.961
+     - fast_cold
+     - met
+   * - Output noise from 0.1 to 20 GHz over its 3.1 to 6 GHz part, after trim (``noise_excess_wide``)
+     - <= 4 dB
+     - 6.27
+     - 6.39
+     - 6.51
+     - fast_cold
+     - missed, 5 of 5 outside
+   * - Noise figure from .noise, greatest from 3.1 to 6 GHz, after trim, source at 290 K (``nf_margin``)
+     - <= 4.5 dB
+     - 2.44
+     - 3.25
+     - 4.27
+     - slow_hot
+     - met
+   * - S21 at 4.5 GHz after trim, under mismatch (``s21_4g5_margin``)
+     - >= 12, <= 14 dB
+     - 11.80
+     - 13.06
+     - 14.25
+     - fast_cold sample 7
+     - missed, 18 of 50 outside
+   * - S21, least from 3.1 to 6 GHz, after trim (``s21_band_margin``)
+     - >= 11.5 dB
+     - 11.44
+     - 12.55
+     - 13.63
+     - slow_hot
+     - missed, 1 of 5 outside
+   * - Rollett K, least from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 (``rollett_k_wide_margin``)
+     - >= 1.05
+     - 1.086
+     - 1.109
+     - 1.144
      - fast_cold
      - met
    * - S21, least from 3.1 to 6 GHz, after trim (``crossing_s21_band``)
      - >= 10 dB
-     - 11.84
+     - 11.94
      - 
-     - 11.84
+     - 12.60
      - slow_highres_hot
      - met
    * - S11, greatest from 3.1 to 6 GHz, after trim (``crossing_s11_band``)
      - <= -6 dB
-     - -11.08
+     - -14.74
      - 
-     - -11.08
+     - -13.28
      - slow_highres_hot
      - met
    * - Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code (``crossing_rollett_k``)
      - >= 1
-     - 1.198
+     - 1.098
      - 
-     - 1.198
-     - slow_highres_hot
+     - 1.150
+     - fast_lowres_hot
      - met
    * - Rollett |delta|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code (``crossing_rollett_delta``)
      - <= 1
-     - 0.941
+     - 0.923
      - 
-     - 0.941
-     - slow_highres_hot
+     - 0.951
+     - fast_lowres_hot
      - met
    * - S21 at 4.5 GHz after trim, under mismatch (``crossing_s21_4g5_trimmed``)
      - >= 11.5, <= 14.5 dB
-     - 12.21
+     - 12.18
      - 
-     - 12.44
-     - slow_highres_hot sample 7
+     - 13.33
+     - fast_lowres_hot sample 7
      - met
    * - Replica current with codes 1, 2, 4, 8 and 16 loaded through the trim register against lna_rf at the same code, worst difference (``trim_load_match``)
      - <= 0.5 %
      - 0.00
      - 0.00
      - 0.00
-     - slow_cold
+     - tt
+     - met
+   * - fT at the trimmed core current per emitter over the kit's peak, one npn13G2 unit at Q1's own VCE in the fixture (``ft_near_peak``)
+     - >= 0.85
+     - 0.876
+     - 0.876
+     - 0.876
+     - tt
+     - met
+
+The specification's rf rows at the two trim crossings, from the same whole run of
+``signoff/lna_project.toml``, extracted core. At slow_highres_hot (ss MOS, worst-case HBT and
+MIM, high rppd, 85 C, 1.08 V) parts trim to the top of the range, and at fast_lowres_hot (ff MOS,
+best-case HBT and MIM, low rppd, 85 C, 1.32 V) to the bottom:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 10
+
+   * - Row
+     - Limit
+     - slow_highres_hot
+     - fast_lowres_hot
+     - Status
+   * - S21, least from 3.1 to 6 GHz, after trim (``crossing_s21_band``)
+     - >= 10 dB
+     - 11.94 dB
+     - 12.60 dB
+     - met
+   * - S11, greatest from 3.1 to 6 GHz, after trim (``crossing_s11_band``)
+     - <= -6 dB
+     - -13.28 dB
+     - -14.74 dB
+     - met
+   * - Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code (``crossing_rollett_k``)
+     - >= 1
+     - 1.150
+     - 1.098
+     - met
+   * - Rollett |delta|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code (``crossing_rollett_delta``)
+     - <= 1
+     - 0.923
+     - 0.951
+     - met
+   * - S21 at 4.5 GHz after trim, under mismatch (``crossing_s21_4g5_trimmed``)
+     - >= 11.5, <= 14.5 dB
+     - 12.18 to 12.47 dB
+     - 13.10 to 13.33 dB
      - met
 
 .. image:: datasheet_curves.png
@@ -397,6 +635,124 @@ The project's own rows, from one whole ``signoff run signoff/lna_project.toml``,
 
 S21, S11 and NF against frequency at the trimmed code at the five corners, from the rf and noise
 benches of the same whole run of ``signoff/lna.toml``, extracted core. The band is shaded.
+
+Sensitivity
+-----------
+
+S21 after trim at tt with one corner parameter moved at a time, from ``make sensitivity``
+(extracted core, application's fixture). Each case runs the tester trim with its own process and
+is then measured at tt's temperature and supply. The HBT corner acts through the emitter
+resistance re, which stands in series with Rs and 1/gm in the stage's gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - Core (mA)
+     - Change at 1 GHz (dB)
+     - Change at 4.5 GHz (dB)
+     - Change at 10 GHz (dB)
+   * - nothing moved
+     - 15
+     - 9.038
+     - 6.89 (S21)
+     - 13.02 (S21)
+     - 11.42 (S21)
+   * - HBT wcs
+     - 16
+     - 9.070
+     - -0.57
+     - -0.58
+     - -0.83
+   * - HBT bcs
+     - 14
+     - 8.957
+     - +0.57
+     - +0.58
+     - +0.84
+   * - resistor wcs
+     - 19
+     - 8.988
+     - +0.31
+     - +0.19
+     - +0.00
+   * - resistor bcs
+     - 11
+     - 9.097
+     - -0.35
+     - -0.24
+     - -0.03
+   * - MIM wcs
+     - 15
+     - 9.038
+     - +0.14
+     - -0.03
+     - -0.15
+   * - MIM bcs
+     - 15
+     - 9.038
+     - -0.12
+     - +0.03
+     - +0.15
+   * - MOS ss
+     - 15
+     - 8.983
+     - -0.01
+     - -0.01
+     - -0.02
+   * - MOS ff
+     - 15
+     - 9.092
+     - +0.01
+     - +0.01
+     - +0.01
+   * - -20 C
+     - 15
+     - 7.621
+     - +0.18
+     - +0.17
+     - +0.24
+   * - 85 C
+     - 15
+     - 10.769
+     - -0.26
+     - -0.24
+     - -0.34
+   * - 1.08 V
+     - 15
+     - 8.775
+     - -0.06
+     - -0.05
+     - -0.08
+   * - 1.32 V
+     - 15
+     - 9.245
+     - +0.04
+     - +0.04
+     - +0.06
+   * - ground 0 nH
+     - 15
+     - 9.038
+     - +0.68
+     - -0.06
+     - -0.15
+   * - ground 0.2 nH
+     - 15
+     - 9.038
+     - -0.51
+     - +0.05
+     - +0.11
+
+Collector-base margin
+---------------------
+
+L2's series loss lowers the collector's rest voltage, so Q1's collector-base junction is nearest
+to forward bias at the low-supply corners. At slow_cold (code 12) VCB is 65 mV at
+rest, and an input of about -26.6 dBm at 4.5 GHz swings the collector far enough to
+forward-bias the junction on its peaks. This level is a small-signal estimate that takes the
+collector swing as linear up to that point. It is the least of tt, slow_hot and slow_cold from
+``make operating-point`` (extracted core, application's fixture).
 
 Noise contributions
 -------------------
@@ -415,44 +771,44 @@ device that their nets show.
      - tt, 6.0 GHz
      - slow_hot, 3.1 GHz
      - slow_hot, 6.0 GHz
-   * - Q1, eight units
-     - 65.5%
+   * - Q1
+     - 62.0%
+     - 63.3%
      - 65.6%
-     - 68.9%
-     - 69.2%
+     - 67.0%
    * - Rf
-     - 19.9%
-     - 13.8%
-     - 17.8%
-     - 12.2%
-   * - Rb
-     - 4.0%
-     - 3.4%
-     - 3.5%
-     - 3.0%
-   * - Rst
-     - 3.9%
-     - 10.0%
-     - 3.4%
-     - 8.7%
+     - 22.3%
+     - 17.2%
+     - 20.1%
+     - 15.3%
    * - Rs
+     - 6.4%
+     - 6.4%
+     - 5.8%
+     - 5.8%
+   * - Rb
+     - 4.4%
+     - 4.2%
+     - 3.8%
      - 3.7%
-     - 3.6%
-     - 3.4%
-     - 3.5%
    * - Rlf
-     - 0.9%
-     - 2.2%
-     - 0.9%
-     - 2.2%
+     - 1.6%
+     - 3.4%
+     - 1.6%
+     - 3.4%
+   * - Rst
+     - 1.2%
+     - 4.0%
+     - 1.0%
+     - 3.5%
    * - emitter straps and returns
      - 0.6%
+     - 0.7%
      - 0.6%
-     - 0.6%
-     - 0.6%
+     - 0.7%
    * - L2 loss
      - 0.6%
-     - 0.2%
+     - 0.1%
      - 0.6%
      - 0.2%
    * - Lf loss
@@ -461,10 +817,10 @@ device that their nets show.
      - 0.5%
      - 0.3%
    * - all others
+     - 0.4%
      - 0.3%
-     - 0.2%
      - 0.3%
-     - 0.2%
+     - 0.3%
 
 Trim
 ----
@@ -488,17 +844,17 @@ The procedure's constants come from ``make trim-constants`` (typical corner, ext
    * - Constant
      - Value
    * - Supply current at the reset code, typical part
-     - 11.022 mA
+     - 10.356 mA
    * - Core current at the reset code, typical part
-     - 9.751 mA
+     - 9.262 mA
    * - Target core current
      - 9.00 mA
    * - Fixed DAC units, measured from codes 0 and 31
-     - 44.03
+     - 25.13
    * - Reset code
      - 16
    * - Typical part's code
-     - 11
+     - 15
 
 Core and supply current against the code at tt, 27 C and 1.2 V, from ``make code-sweep``
 (settled transients, extracted core):
@@ -511,41 +867,41 @@ Core and supply current against the code at tt, 27 C and 1.2 V, from ``make code
      - Core (mA)
      - Supply (mA)
    * - 0
-     - 0.872
-     - 7.133
-     - 8.071
+     - 0.613
+     - 5.631
+     - 6.315
    * - 4
-     - 0.954
-     - 7.793
-     - 8.814
+     - 0.714
+     - 6.549
+     - 7.336
    * - 8
-     - 1.036
-     - 8.450
-     - 9.554
+     - 0.815
+     - 7.460
+     - 8.349
    * - 12
-     - 1.117
-     - 9.102
-     - 10.290
+     - 0.915
+     - 8.364
+     - 9.356
    * - 16
-     - 1.199
-     - 9.751
-     - 11.022
+     - 1.016
+     - 9.262
+     - 10.356
    * - 20
-     - 1.280
-     - 10.397
-     - 11.751
+     - 1.116
+     - 10.153
+     - 11.350
    * - 24
-     - 1.361
+     - 1.215
      - 11.039
-     - 12.476
+     - 12.337
    * - 28
-     - 1.442
-     - 11.678
-     - 13.197
+     - 1.314
+     - 11.919
+     - 13.319
    * - 31
-     - 1.502
-     - 12.155
-     - 13.737
+     - 1.389
+     - 12.576
+     - 14.051
 
 .. image:: datasheet_code_sweep.png
    :width: 480
@@ -626,14 +982,14 @@ Model
 
 ``model/lna.va`` is a Verilog-A model of the trimmed amplifier between 50 ohm ports, compiled
 with OpenVAF. An input resistance and a white input noise source feed a cubic stage
-(y = a1 x - a3 x^3), a high-pass pole at fhp and a resonant low-pass at f0 with quality factor
-q, all on internal nodes in continuous time, and a 50 ohm source drives the output. One card is
-made for each code at each corner from the transistors there. Gain and band shape follow one
-law in core current, fitted over codes other than 0, 16, 31 and the trimmed code at 2.5 to 9 GHz
-with 4.0 to 5.0 GHz left out, and the core current of each code follows a quadratic law in the
-code fitted over the same codes. The cubic term comes from a 4.5 GHz tone at two levels, and the
-input noise from ``.noise`` over the band. The model holds from 2.5 to 9 GHz, at inputs about
-10 dB or more below the intercept, and only at the corner its cards were made at.
+(y = a1 x - a3 x^3), a high-pass pole at fhp and a resonant low-pass at f0 with quality factor q, all on
+internal nodes in continuous time, and a 50 ohm source drives the output. One card is made for
+each code at each corner from the transistors there. Gain and band shape follow one law in core
+current, fitted over codes spread over the range (other than 0, 16, 31 and the trimmed code) at
+2.5 to 9 GHz with 4.0 to 5.0 GHz left out, and the core current of each code follows a quadratic
+law in the code fitted over the same codes. The cubic term comes from a 4.5 GHz tone at two
+levels, and the input noise from ``.noise`` over the band. The model holds from 2.5 to 9 GHz, at
+inputs about 10 dB or more below the intercept, and only at the corner its cards were made at.
 
 The cards of the trimmed code at each corner, with the model's worst S21 error at 4.5 GHz over
 codes 0, 16, 31 and the trimmed code, its IIP3 from a two-tone run of the model, and its NF, from
@@ -654,60 +1010,60 @@ the model bench in the whole run of ``signoff/lna.toml`` (extracted core):
      - IIP3 (dBm)
      - NF (dB)
    * - tt
-     - 11
-     - 11.409
-     - 91.737
-     - 2.659
-     - 25.398
-     - 0.355
-     - 0.512
-     - 0.077
-     - 2.19
-     - 3.63
+     - 15
+     - 11.005
+     - 94.520
+     - 2.323
+     - 18.292
+     - 0.462
+     - 0.469
+     - 0.084
+     - 1.90
+     - 3.22
    * - slow_hot
-     - 7
-     - 9.999
-     - 51.962
-     - 2.614
-     - 21.847
-     - 0.379
-     - 0.628
-     - 0.042
-     - 4.09
-     - 4.73
+     - 12
+     - 9.649
+     - 53.991
+     - 2.258
+     - 16.618
+     - 0.477
+     - 0.575
+     - 0.031
+     - 3.77
+     - 4.23
    * - slow_cold
-     - 7
-     - 10.057
-     - 97.906
-     - 2.566
-     - 23.236
-     - 0.375
-     - 0.527
-     - 0.049
-     - 1.35
-     - 3.78
+     - 12
+     - 9.904
+     - 110.282
+     - 2.225
+     - 17.299
+     - 0.483
+     - 0.477
+     - 0.051
+     - 0.77
+     - 3.30
    * - fast_hot
-     - 16
-     - 12.929
-     - 79.355
-     - 2.810
-     - 29.056
-     - 0.316
-     - 0.505
-     - 0.104
-     - 3.36
-     - 3.57
+     - 18
+     - 169.359
+     - 1061.954
+     - 34.663
+     - 5.237
+     - 0.386
+     - 0.471
+     - 0.122
+     - 3.27
+     - 3.24
    * - fast_cold
-     - 16
-     - 13.165
-     - 163.199
-     - 2.745
-     - 30.553
-     - 0.323
-     - 0.418
-     - 0.103
-     - 0.30
-     - 2.73
+     - 18
+     - 12.598
+     - 167.358
+     - 2.421
+     - 20.422
+     - 0.440
+     - 0.386
+     - 0.119
+     - 0.00
+     - 2.42
 
 Two tones at 4.45 and 4.55 GHz through the transistors at tt, against the model made there,
 from ``make iip3-transistor`` (extracted core):
@@ -721,10 +1077,10 @@ from ``make iip3-transistor`` (extracted core):
      - IIP3, model (dBm)
      - Model less transistors (dB)
    * - tt
-     - 11
-     - 2.33
-     - 2.11
-     - -0.22
+     - 15
+     - 2.29
+     - 1.82
+     - -0.47
 
 Recorded runs
 -------------
@@ -748,73 +1104,73 @@ tester condition with the crossing's process, then measured at the crossing):
      - Start-up (us)
      - DAC VSD (mV)
    * - ss, res bcs, cap wcs, hbt wcs, -20 C, 1.32 V
-     - 7
-     - 11.49
-     - 12.08
-     - -12.04
-     - 1.166
-     - 3.94
-     - 12.31
-     - 0.00
-     - 370
-   * - ff, res wcs, cap bcs, hbt bcs, 85 C, 1.08 V
-     - 16
-     - 13.20
-     - 13.78
-     - -11.39
-     - 1.126
-     - 3.74
-     - 13.73
-     - 0.00
-     - 212
-   * - ff, res bcs, cap bcs, hbt bcs, -20 C, 1.32 V
-     - 4
-     - 12.85
-     - 13.60
-     - -11.52
-     - 1.098
-     - 2.96
-     - 14.02
+     - 12
+     - 11.86
+     - 12.35
+     - -15.41
+     - 1.123
+     - 3.32
+     - 12.47
      - 0.01
-     - 410
-   * - ff, res bcs, cap bcs, hbt bcs, 85 C, 1.08 V
-     - 4
-     - 12.49
-     - 13.21
-     - -11.62
-     - 1.111
-     - 3.85
-     - 13.65
+     - 371
+   * - ff, res wcs, cap bcs, hbt bcs, 85 C, 1.08 V
+     - 18
+     - 13.07
+     - 13.52
+     - -14.50
+     - 1.099
+     - 3.27
+     - 13.37
      - 0.00
-     - 217
+     - 208
+   * - ff, res bcs, cap bcs, hbt bcs, -20 C, 1.32 V
+     - 10
+     - 13.02
+     - 13.62
+     - -14.28
+     - 1.083
+     - 2.54
+     - 13.89
+     - 0.00
+     - 409
+   * - ff, res bcs, cap bcs, hbt bcs, 85 C, 1.08 V
+     - 10
+     - 12.52
+     - 13.09
+     - -14.79
+     - 1.096
+     - 3.39
+     - 13.36
+     - 0.00
+     - 214
    * - ss, res wcs, cap wcs, hbt wcs, 85 C, 1.08 V
-     - 19
-     - 11.84
-     - 12.26
-     - -11.08
-     - 1.197
-     - 4.80
-     - 12.09
+     - 20
+     - 11.94
+     - 12.27
+     - -13.28
+     - 1.144
+     - 4.15
+     - 12.03
      - 0.00
      - 138
    * - ss, res wcs, cap wcs, hbt wcs, 85 C, 1.32 V
-     - 19
-     - 11.91
+     - 20
+     - 12.00
      - 12.34
-     - -11.17
-     - 1.195
-     - 4.80
-     - 12.17
+     - -13.52
+     - 1.143
+     - 4.15
+     - 12.10
      - 0.00
-     - 371
+     - 372
    * - tt, res bcs, cap typ, hbt typ, 40 C, 1.15 V
-     - 6
-     - 12.02
-     - 12.68
-     - -11.92
-     - 1.139
-     - 3.97
-     - 12.99
+     - 11
+     - 12.19
+     - 12.72
+     - -15.21
+     - 1.110
+     - 3.43
+     - 12.91
      - 0.00
      - 242
 
@@ -829,25 +1185,25 @@ step is loaded while no signal is present, as codes are in use. During the suppl
      - tt
      - slow_cold
    * - Code step 15 to 16, core dip
-     - -69.2%
-     - -80.9%
+     - -87.8%
+     - -94.4%
    * - Code step 15 to 16, settled within 1%
-     - 0.71 us
-     - 0.76 us
+     - 0.70 us
+     - 1.11 us
    * - Supply step 1.08 to 1.32 V, core overshoot
-     - 33.5%
+     - 33.1%
      - 
    * - Supply step up, back within 5%
      - 0.47 us
      - 
    * - Supply step 1.32 to 1.08 V, core dip
-     - -30.1%
+     - -29.6%
      - 
    * - Supply step down, back within 5%
-     - 0.54 us
+     - 0.55 us
      - 
    * - Output tone change during the steps
-     - -0.86 to +0.60 dB
+     - -0.79 to +0.58 dB
      - 
 
 A code load through SCK, SDI and LE on kobuwb_lna (codes 11 to 16) while a
@@ -862,15 +1218,15 @@ voltage, which reads about 6 dB below S21:
    * - Figure
      - tt
    * - Output gain before and after the load
-     - 6.92 and 7.11 dB
+     - 6.76 and 7.03 dB
    * - Largest dip of the tone
-     - -3.64 dB
+     - -8.63 dB
    * - Largest rise of the tone
-     - +0.01 dB
+     - +0.00 dB
    * - Back within 0.1 dB after LE
-     - 0.49 us
+     - 0.52 us
    * - Change while the bits are shifted in
-     - 0.021 dB
+     - 0.013 dB
 
 Open items
 ----------
@@ -882,7 +1238,13 @@ Rows and parts still open, as ``signoff/pending`` lists them:
 
    * - Item
      - Figure or reason
-   * - ``lna_project:spec:core_after_trim``
-     - -1.73 steps at slow_hot sample 1 (3 of 40 samples outside one step of 9.0 mA); one supply reading cannot tell the replica's mismatch from process, three attempts in doc/attempts/core_after_trim.rst
+   * - ``lna_project:spec:s21_4g5_margin``
+     - 14.25 dB at fast_cold sample 7 and 11.80 dB at slow_hot sample 6; 18 of 50 samples outside 12.0 to 14.0 dB. The spread is set by the HBT corner through re (make sensitivity); three attempts in doc/attempts/application_fixture.rst and three aimed at re in doc/attempts/second_generation.rst
+   * - ``lna_project:spec:s21_band_margin``
+     - 11.44 dB at slow_hot, set by the 3.1 GHz band edge (12.55 dB at tt); four attempts in doc/attempts/application_fixture.rst, the fourth on L2, whose shunt reactance sets that edge
+   * - ``lna_project:spec:noise_excess_wide``
+     - 6.27 to 6.51 dB at the five corners against 4 dB. It was met only through a roll-off ladder between Cout and RFOUT, which the specification's output block (the collector drives the port through its DC block alone) leaves out; above the band the gain now falls only as the stage does
+   * - ``upper_band_variant``
+     - the 6 to 10 GHz variant sharing the trim procedure (lna_gain_upper, lna_core_upper, lna_rf_upper, kobuwb_lna_upper, signoff/lna_upper.toml) is not built
    * - ``noise_figure_3g1``
-     - 4.55 dB at slow_hot against 4 dB (3.47 dB at tt), extracted core; three attempts in doc/attempts/noise_figure_3g1.rst, the third (Nx = 2 units) meets it but breaks s21_4g5_trimmed and wide-band K at fast_cold
+     - 4.19 dB at slow_hot against 4 dB at 3.1 GHz; Rf at 274 ohm (the specification's about 270 ohm) adds more noise current at the input than the 339 ohm of the ladder stage, which read 3.99 dB; Rf gives 20.1% of the added noise there

@@ -453,7 +453,8 @@ def sparam_curves(run):
     for name in CORNERS:
         folder = Path(run) / "spec" / "rf" / name
         code = trimmed_code(folder)
-        data = measure.read_wrdata(folder / f"sparam_{code}.dat", ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
+        data = measure.read_wrdata(folder / f"sparam_code_{code}.dat",
+                                   ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
         curves[name] = {"code": code, "frequency": np.real(data["frequency"]),
                         "s21": measure.db20(data["S_2_1"]), "s11": measure.db20(data["S_1_1"])}
     return curves

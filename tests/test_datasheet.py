@@ -371,3 +371,31 @@ def test_blocks_name_every_missing_run(tmp_path, monkeypatch):
     for key in ("package_sweep", "sensitivity", "le_load", "slow_hot"):
         assert f"{tmp_path / key}.txt cannot be read" in text
     assert text.count(f"{tmp_path / 'whole' / 'spec' / 'values.csv'} cannot be read") == 1
+
+
+# CURVES
+
+def sparam_run(tmp_path, name="sparam_code_15.dat"):
+    # S21 of 2 and S11 of 0.1 at three frequencies, as the rf bench writes them at the trimmed code
+    header = " frequency " + " ".join(f"S_{i}_{j} S_{i}_{j}" for i, j in ((1, 1), (1, 2), (2, 1), (2, 2)))
+    rows = [f" {frequency:.9e} 0.1 0 0.01 0 -2 0 0.2 0" for frequency in (3e9, 4.5e9, 6e9)]
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "spec" / "rf" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("trim_code = 15\n")
+        (folder / name).write_text("\n".join([header] + rows) + "\n")
+    return tmp_path
+
+
+def test_sparam_curves_read_the_trimmed_code(tmp_path):
+    curves = datasheet.sparam_curves(sparam_run(tmp_path))
+    assert set(curves) == set(datasheet.CORNERS)
+    assert curves["tt"]["code"] == 15
+    assert curves["slow_hot"]["s21"] == pytest.approx([6.0206] * 3, abs=1e-4)
+    assert curves["fast_cold"]["s11"] == pytest.approx([-20.0] * 3, abs=1e-9)
+    assert curves["tt"]["frequency"] == pytest.approx([3e9, 4.5e9, 6e9])
+
+
+def test_sparam_curves_without_the_trimmed_sweep_fail(tmp_path):
+    with pytest.raises(ValueError, match="sparam_code_15.dat: cannot be read"):
+        datasheet.sparam_curves(sparam_run(tmp_path, "sparam_code_16.dat"))

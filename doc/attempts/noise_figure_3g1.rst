@@ -55,4 +55,5 @@ the emitter count instead (nine Nx = 1 units), and on the application's fixture,
 ladder, Rf at 339 ohm and a lighter Cst, read 3.99 dB at slow_hot. The present design has the
 specification's output block and Rf at 274 ohm (attempt 4 of "The second generation on the
 application's fixture"), and reads 4.19 dB at slow_hot in the whole run of ``signoff/lna.toml``,
-so the stretch row is missed again. Rf's noise current at the base grows as Rf falls.
+so the stretch row is missed again. Rf's noise current at the base grows as Rf falls: Rf gives
+20.1% of the added noise at 3.1 GHz at slow_hot (the datasheet's noise table, same run).

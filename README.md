@@ -64,23 +64,28 @@ The tables between the markers are written by `make datasheet` from those runs, 
 schematic column from `make schematic-run`.
 
 <!-- results: written by make datasheet -->
-| Figure | Limit | Extracted, tt | Extracted, all corners | Status |
-|---|---|---|---|---|
-| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.45 dB | 11.40 dB, slow_hot | met |
-| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | | -9.54 dB, fast_hot | met |
-| Rollett K, least from 100 MHz to 20 GHz, codes 0, 16, 31 and the trimmed code | >= 1 | | 1.155, fast_cold | met |
-| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, same codes | <= 1 | | 0.942, fast_cold | met |
-| S21 at 4.5 GHz after trim, under mismatch | >= 11.5, <= 14.5 dB | | 11.70 to 14.37 dB over 50 values | met |
-| S21 at 4.5 GHz at the mid code, before trim | >= 11.5, <= 14.5 dB (stretch) | | 11.78 to 14.64 dB over 50 values | missed (stretch) |
-| Supply current after trim, from a settled transient | <= 12.5 mA | 10.12 mA | | met |
-| Noise figure from .noise, greatest from 3.1 to 6 GHz, source at 290 K | <= 5 dB | | 4.13 dB, slow_hot | met |
-| Noise figure from .noise at 3.1 GHz | <= 4 dB (stretch) | | 3.99 dB, slow_hot | met (stretch) |
-| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 12.98 dB | 12.00 dB, slow_hot | met |
-| Core current within 5% of final after the slower of 10 us and 1 ms supply ramps | <= 5 us | | 0.050 us, fast_cold | met |
-| Verilog-A model against transistors, \|S21\| difference at 4.5 GHz | <= 0.5 dB | | 0.095 dB, fast_hot | met |
-| Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | | 1.05 dBm, fast_cold | met (stretch) |
-| Trim register: Icarus bench failures, unknown outputs, route violations | 0 | 0, 0, 0 | | met |
-| Trim register: worst setup and hold slack, slow and fast, 5% derate | >= 0 ns | 9.97, 0.13 ns | | met |
+| Figure | Limit | Extracted, tt | Extracted, all corners | Schematic, all corners | Status | Bench |
+|---|---|---|---|---|---|---|
+| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 12.55 dB, tt | 11.44 dB, slow_hot | 11.56 dB, slow_hot | met | rf |
+| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -15.01 dB, tt | -14.59 dB, fast_hot | -15.81 dB, fast_hot | met | rf |
+| Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | >= 1 | 1.113, tt | 1.090, fast_cold | 1.086, fast_cold | met | rf |
+| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | <= 1 | 0.941, tt | 0.953, fast_cold | 0.953, fast_cold | met | rf |
+| S21 at 4.5 GHz after trim, every corner under mismatch | >= 11.5, <= 14.5 dB | 12.92 to 13.16 dB over 10 values | 11.80 to 14.25 dB over 50 values | 11.97 to 14.37 dB over 50 values | met | rf |
+| S21 at 4.5 GHz at the mid code, before trim: the spread that trim removes | >= 11.5, <= 14.5 dB (stretch) | 12.83 to 13.23 dB over 10 values | 11.88 to 14.22 dB over 50 values | 12.14 to 14.56 dB over 50 values | met (stretch) | rf |
+| Core current over replica current, error against the drawn ratio | none (stretch) | -9.38 to 9.08 % over 10 values | -11.38 to 12.44 % over 50 values | -4.23 to 25.96 % over 50 values | printed | rf |
+| Supply current after trim, from a settled transient | <= 12.5 mA | 10.11 mA, tt | 10.11 mA, tt | 10.16 mA, tt | met | rf |
+| Noise figure from .noise, greatest from 3.1 to 6 GHz, after trim, source at 290 K | <= 5 dB | 3.25 dB, tt | 4.27 dB, slow_hot | 4.16 dB, slow_hot | met | noise |
+| Noise figure from .noise at 3.1 GHz, after trim, source at 290 K | <= 4 dB (stretch) | 3.19 dB, tt | 4.19 dB, slow_hot | 4.13 dB, slow_hot | missed, 1 of 5 outside (stretch) | noise |
+| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 13.01 dB, tt | 13.01 dB, tt | 13.18 dB, tt | met | pulse |
+| Energy gain of a 3.1 to 6 GHz UWB pulse into the detector load, from power-up at the reset code | >= 10 dB | 13.01 dB, tt | 12.01 dB, slow_hot | 12.19 dB, slow_hot | met | pulse |
+| Core current within 5% of final after the end of a supply ramp from 0 V, the slower of 10 us and 1 ms ramps | <= 5 us | 0 us, tt | 0.051 us, fast_cold | 0.093 us, fast_cold | met | startup |
+| Verilog-A model against transistors, \|S21\| difference at 4.5 GHz, worst of codes 0, 16, 31 and the trimmed code | <= 0.5 dB | 0.08 dB, tt | 0.12 dB, fast_hot | not in that run | met | model |
+| Input third-order intercept at 4.5 GHz, from the model | >= -10 dBm (stretch) | 1.90 dBm, tt | 0.00 dBm, fast_cold | not in that run | met (stretch) | model |
+| Failed checks of the self-checking trim register bench in Icarus | <= 0 | 0, tt | 0, tt | not in that run | met | logic |
+| Outputs unknown after reset in Icarus | <= 0 | 0, tt | 0, tt | not in that run | met | logic |
+| Routing and DRC violations of the trim register after the stock OpenROAD flow | <= 0 | 0, tt | 0, tt | not in that run | met | flow |
+| Worst setup slack at the slow and fast corners with a 5% derate | >= 0 ns | 9.97 ns, tt | 9.97 ns, tt | not in that run | met | flow |
+| Worst hold slack at the slow and fast corners with a 5% derate | >= 0 ns | 0.13 ns, tt | 0.13 ns, tt | not in that run | met | flow |
 <!-- end of results -->
 
 The project's own rows, from the whole run of `signoff/lna_project.toml` (SIGNOFF OPEN, every
@@ -89,17 +94,22 @@ row that fails is in `signoff/pending`):
 <!-- project results: written by make datasheet -->
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Code picked by the production procedure, at five corners and both trim crossings | >= 2, <= 29 | 3 to 27 over 50 values | met |
-| Core current at the tester condition after trim, off 9.0 mA in steps of the code | >= -1, <= 1 | -0.78 to 1.36 over 50 values | missed, 3 outside |
-| fT at the trimmed current per emitter over the kit's peak, at Q1's own VCE, tt | >= 0.85 | 0.876 | met |
-| Rollett K from 0.1 to 100 GHz, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2, and both ports on the board at 0 nH | >= 1 (margin 1.05) | 1.142, fast_cold | met |
-| Rollett \|delta\| from 0.1 to 100 GHz, same sweep | <= 1 | 0.980, fast_cold | met |
-| Output noise from 0.1 to 20 GHz over its 3.1 to 6 GHz part | <= 4 dB | 3.21 to 3.58 dB | met |
-| Noise figure margin | <= 4.5 dB | 4.13 dB, slow_hot | met |
-| S21 at 4.5 GHz margin, under mismatch | >= 12.0, <= 14.0 dB | 11.70 to 14.37 dB, 13 of 50 outside | missed |
-| S21 least margin | >= 11.5 dB | 11.40 dB, slow_hot | missed |
-| The rf rows at slow_highres_hot and fast_lowres_hot (the two trim crossings) | as the locked rows | all met | met |
-| Replica current loaded through the trim register against lna_rf at the same code | <= 0.5 % | 0.00002 % | met |
+| Code picked by the production procedure, two codes left at each end of 0..31 | >= 2, <= 29 | 8 to 25 over 50 values | met |
+| Core current at 27 C and 1.2 V at the trimmed code, off 9.0 mA in steps of the code | >= -1, <= 1 | -0.799 to 0.806 over 50 values | met |
+| Rollett K, least from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 | >= 1 | 1.086, fast_cold | met |
+| Rollett \|delta\|, greatest from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 | <= 1 | 0.961, fast_cold | met |
+| Output noise from 0.1 to 20 GHz over its 3.1 to 6 GHz part, after trim | <= 4 dB | 6.51 dB, fast_cold | missed, 5 of 5 outside |
+| Noise figure from .noise, greatest from 3.1 to 6 GHz, after trim, source at 290 K | <= 4.5 dB | 4.27 dB, slow_hot | met |
+| S21 at 4.5 GHz after trim, under mismatch | >= 12, <= 14 dB | 11.80 to 14.25 dB over 50 values | missed, 18 of 50 outside |
+| S21, least from 3.1 to 6 GHz, after trim | >= 11.5 dB | 11.44 dB, slow_hot | missed, 1 of 5 outside |
+| Rollett K, least from 0.1 to 100 GHz, codes 0, 16, 31 and the trimmed code, ground 0, 0.1 and 0.2 nH, inductor capacitance x0.5, 1, 2 | >= 1.05 | 1.086, fast_cold | met |
+| S21, least from 3.1 to 6 GHz, after trim | >= 10 dB | 11.94 dB, slow_highres_hot | met |
+| S11, greatest from 3.1 to 6 GHz, after trim | <= -6 dB | -13.28 dB, slow_highres_hot | met |
+| Rollett K, least from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | >= 1 | 1.098, fast_lowres_hot | met |
+| Rollett \|delta\|, greatest from 100 MHz to 20 GHz, at codes 0, 16, 31 and the trimmed code | <= 1 | 0.951, fast_lowres_hot | met |
+| S21 at 4.5 GHz after trim, under mismatch | >= 11.5, <= 14.5 dB | 12.18 to 13.33 dB over 20 values | met |
+| Replica current with codes 1, 2, 4, 8 and 16 loaded through the trim register against lna_rf at the same code, worst difference | <= 0.5 % | 0.00 %, tt | met |
+| fT at the trimmed core current per emitter over the kit's peak, one npn13G2 unit at Q1's own VCE in the fixture | >= 0.85 | 0.876, tt | met |
 <!-- end of project results -->
 
 The attempts on the missed rows are in `doc/attempts/`.
@@ -157,18 +167,18 @@ The last whole `.ci/run` on a clean clone with an empty HOME (commit 037e7f1, th
 stands), with the builds, the tests and the three configurations, took 16.6 minutes of wall time
 and 76 core-minutes on 8 cores, with the one-thread LE-load record running beside it. The table
 below gives each bench's run at tt in that sign-off (the span of its files' times), with the
-budgets of the plan.
+budgets of the plan. The startup deck runs over its budget; it has not been shortened.
 
 <!-- bench times: written by make datasheet -->
 | Bench | Time | Budget |
 |---|---:|---:|
-| rf | 12.4 s | 40 s |
-| noise | 5.6 s | 20 s |
-| pulse | 37.0 s | 120 s |
-| startup | 65.0 s | 60 s |
-| model | 110.1 s | 300 s |
-| logic | 0.1 s | 60 s |
-| flow | 55.4 s | 600 s |
+| rf | 19.8 s | 40 s |
+| noise | 6.4 s | 20 s |
+| pulse | 42.4 s | 120 s |
+| startup | 71.8 s | 60 s |
+| model | 58.5 s | 300 s |
+| logic | 0.2 s | 60 s |
+| flow | 65.4 s | 600 s |
 <!-- end of bench times -->
 
 ## Use
