@@ -512,10 +512,9 @@ this design.
      - The datasheet and documents described the first generation.
      - serious
      - The datasheet's generator takes the stage from the netlists, the grounds from the fixture
-       and the package sweep, the sensitivity table and the crossing rows. Its recorded runs were
-       made again on this design except the LE load, so ``doc/datasheet.rst`` is not yet
-       rewritten (open in ``signoff/pending``), and the README's tables were filled from the
-       whole runs without it. The stale comments (1/gm
+       and the package sweep, the sensitivity table and the crossing rows. ``make datasheet``
+       wrote ``doc/datasheet.rst`` and the README's tables from the whole runs and the recorded
+       runs of the present design. The stale comments (1/gm
        at 27 C, Cst, Cbx across nine Rb, "eight Q1") are mended, the first table of
        ``doc/extracted.rst`` is named as the first generation's, and the attempt files give
        their figures with their fixture.
