@@ -163,22 +163,21 @@ these limits.
 
 ### Bench times
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit 037e7f1, the design as it
-stands), with the builds, the tests and the three configurations, took 16.6 minutes of wall time
-and 76 core-minutes on 8 cores, with the one-thread LE-load record running beside it. The table
-below gives each bench's run at tt in that sign-off (the span of its files' times), with the
-budgets of the plan. The startup deck runs over its budget; it has not been shortened.
+The last whole `.ci/run` on a clean clone with an empty HOME (commit 959d3e4, the design as it
+stands), with the builds, the tests and the three configurations, took 14.5 minutes of wall time
+and 70 core-minutes on 8 cores, with nothing else running. The table below gives each bench's
+run at tt in that sign-off (the span of its files' times), with the budgets of the plan.
 
 <!-- bench times: written by make datasheet -->
 | Bench | Time | Budget |
 |---|---:|---:|
-| rf | 19.8 s | 40 s |
-| noise | 6.4 s | 20 s |
-| pulse | 42.4 s | 120 s |
-| startup | 71.8 s | 60 s |
-| model | 58.5 s | 300 s |
-| logic | 0.2 s | 60 s |
-| flow | 65.4 s | 600 s |
+| rf | 17.4 s | 40 s |
+| noise | 4.7 s | 20 s |
+| pulse | 41.2 s | 120 s |
+| startup | 55.3 s | 60 s |
+| model | 44.3 s | 300 s |
+| logic | 0.1 s | 60 s |
+| flow | 57.4 s | 600 s |
 <!-- end of bench times -->
 
 ## Use
@@ -199,7 +198,7 @@ benches' helpers, about 40 seconds once the netlists are built):
     make test
 
 Run the tests and the whole sign-off of every configuration, then print the open items (this
-is what CI runs, about 17 minutes on 8 cores):
+is what CI runs, about 15 minutes on 8 cores):
 
     make check
 
