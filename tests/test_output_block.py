@@ -114,8 +114,8 @@ def output_faults(files):
     out = cells.get("lna_out")
     if out is None:
         raise StructureError("no subcircuit lna_out")
-    extra = [element["name"] for element in out["elements"]
-             if element["model"] != WIRE_LOAD and element["name"] != (blocks[0]["path"].split(".")[-1] if blocks else "")]
+    extra = [element["name"] for element in out["elements"] if element["model"] != WIRE_LOAD
+             and not (element["model"] == "cap_cmim" and set(element["nodes"]) == {"COLL", "RFOUT"})]
     if extra:
         faults.append(f"lna_out holds {', '.join(extra)} beside its DC block")
     return faults
