@@ -54,7 +54,7 @@ def _positive(value, name):
 
 @dataclass(frozen=True)
 class Band:
-    a1: float  # open-circuit voltage gain at mid band
+    a1: float  # open-circuit voltage gain ahead of the band shape
     fhp: float  # Hz
     f0: float  # Hz
     q: float

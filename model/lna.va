@@ -13,7 +13,7 @@ module lna(rfin, rfout, vss);
     // A card says nothing of another corner, and S11 and S22 are those of a matched part.
     parameter real rin = 50.0 from (0:inf);     // ohm
     parameter real rout = 50.0 from (0:inf);    // ohm
-    parameter real a1 = 9.0 from (0:inf);       // open-circuit voltage gain at mid band
+    parameter real a1 = 9.0 from (0:inf);       // open-circuit voltage gain ahead of the band shape
     parameter real a3 = 0.0 from [0:inf);       // 1/V^2
     parameter real fhp = 2.5e9 from (0:inf);    // high-pass pole, Hz
     parameter real f0 = 20e9 from (0:inf);      // low-pass resonance, Hz
