@@ -393,3 +393,14 @@ out and Rf is 274 ohm. That left the least S21 at slow_hot at 11.29 dB, set by t
 (extracted, ``signoff sim signoff/lna.toml rf``), and L2 went from 3.5 to 4 nH, whose shunt
 reactance sets that edge, for 11.44 dB. Without the ladder the output noise from 0.1 to 20 GHz
 is 6.3 dB over its in-band part at slow_hot, and that row is open again.
+
+
+Middle of MN3 out of reach of a substrate tie
+---------------------------------------------
+The kit's latch-up rule LU.b asks every part of N+ Activ outside NWell to lie within 20 um of a
+substrate tie. The output pair of the reference had ties only between and beside its devices,
+and MN3's eleven 4 um fingers span 48.5 um, so a 10.5 um wide middle part of it was up to 24 um
+from the nearest tie. The kit's deck, which signoff runs, flags only an N+ Activ shape that
+touches no sized tie at all, and passed it. A substrate strip now runs under the output pair's
+Metal2 lines, joined to the ties' Metal1, and brings the farthest part of MN3 within 14 um of a
+tie; DRC and LVS of lna_core still pass (``signoff run signoff/lna_core.toml --only drc,lvs``).

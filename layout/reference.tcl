@@ -1,9 +1,10 @@
 # REFERENCE
 # Rows of the beta multiplier above the gain stage: rows of NMOS in the substrate, MPA and MS1
 # in a VDD well, and MPB in a well of its own on NR. PMOS are built of halves with well ties
-# between them (LU.a). Nets shared between rows meet on Metal3 verticals at the right. VSS
-# lines end on the trunk beside the DAC, VDD lines pass under it to the DAC's VDD rail, and
-# IOUT to its IIN rail. Coordinates are local, with the rows starting at x = 0.
+# between them (LU.a); NMOS rows have substrate ties between devices (LU.b). Nets shared
+# between rows meet on Metal3 verticals at the right. VSS lines end on the trunk beside the
+# DAC, VDD lines pass under it to the DAC's VDD rail, and IOUT to its IIN rail. Coordinates are
+# local, with the rows starting at x = 0.
 set rx [expr {$gain_vss_x + 4.0}]
 set ry [expr {$hy + $gain_top + 12.0}]                   ;# clear of Cin's fringe
 frame $rx $ry
@@ -121,10 +122,18 @@ foreach net {NR GP NC NB SU} {
 array set vertical $iref_verticals
 array set reach {}
 
-# output pair
+# output pair, with a substrate strip under its lines: MN3's eleven fingers span 48 um, so its
+# middle would be 24 um from the ties at its ends (LU.b: every part of N+ Activ within 20 um
+# of a tie). The ties' Metal1 runs down across the lines to the strip.
 set y0 [lindex $row_y 0]
-iref_layout p $y0 [finger $mn3] [list T [list $n_mn3c $mn3c_w $mn3c_l $mn3c_ng {NO IOUT} NC] T \
-    [list $n_mn3 $mn3_w $mn3_l $mn3_ng {VSS NO} NB] T] {VSS IOUT NO} {NC NB}
+set pair_items [list T [list $n_mn3c $mn3c_w $mn3c_l $mn3c_ng {NO IOUT} NC] T \
+    [list $n_mn3 $mn3_w $mn3_l $mn3_ng {VSS NO} NB] T]
+lassign [iref_layout p $y0 [finger $mn3] $pair_items {VSS IOUT NO} {NC NB}] left right
+set strip_top [expr {[line_below $y0 2] - 0.8}]
+ptap $left [expr {$strip_top - 0.8}] $right $strip_top
+foreach x [lindex [lay $iref_x $pair_items] 1] {
+    lrect m1 [expr {$x - 0.15}] [expr {$strip_top - 0.6}] [expr {$x + 0.15}] [line_below $y0 0]
+}
 
 # core NMOS and start-up
 set y0 [lindex $row_y 1]
