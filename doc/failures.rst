@@ -400,7 +400,8 @@ Middle of MN3 out of reach of a substrate tie
 The kit's latch-up rule LU.b asks every part of N+ Activ outside NWell to lie within 20 um of a
 substrate tie. The output pair of the reference had ties only between and beside its devices,
 and MN3's eleven 4 um fingers span 48.5 um, so a 10.5 um wide middle part of it was up to 24 um
-from the nearest tie. The kit's deck, which signoff runs, flags only an N+ Activ shape that
+from the nearest tie (distances read off the drawn layout, build/layout/lna_core.gds, with the
+klayout module). The kit's deck, which signoff runs, flags only an N+ Activ shape that
 touches no sized tie at all, and passed it. A substrate strip now runs under the output pair's
 Metal2 lines, joined to the ties' Metal1, and brings the farthest part of MN3 within 14 um of a
 tie; DRC and LVS of lna_core still pass (``signoff run signoff/lna_core.toml --only drc,lvs``).

@@ -94,7 +94,7 @@ proc iref_layout {kind y0 h items below above} {
     lassign [lay $iref_x $items] devices ties
     lassign [iref_row $y0 $devices $below $above] left right top
     foreach x $ties { tie $kind $x $y0 $h $below [expr {$kind eq "n" ? [lindex $below 0] : "VSS"}] }
-    return [list [expr {min($left, [lindex $ties 0] - 0.4)}] [expr {max($right, [lindex $ties end] + 0.4)}] $top $devices]
+    return [list [expr {min($left, [lindex $ties 0] - 0.4)}] [expr {max($right, [lindex $ties end] + 0.4)}] $top $devices $ties]
 }
 
 set n_long [device iref_nl nmos w=${mirror_w}u l=${mirror_l}u ng=1]
@@ -122,16 +122,17 @@ foreach net {NR GP NC NB SU} {
 array set vertical $iref_verticals
 array set reach {}
 
-# output pair, with a substrate strip under its lines: MN3's eleven fingers span 48 um, so its
-# middle would be 24 um from the ties at its ends (LU.b: every part of N+ Activ within 20 um
-# of a tie). The ties' Metal1 runs down across the lines to the strip.
+# output pair, with a substrate strip under its lines: MN3's eleven fingers span 48.5 um, and
+# ties at its ends alone leave its middle 24 um from one (LU.b: every part of N+ Activ within
+# 20 um of a tie). The ties' Metal1 runs down across the lines to the strip.
 set y0 [lindex $row_y 0]
-set pair_items [list T [list $n_mn3c $mn3c_w $mn3c_l $mn3c_ng {NO IOUT} NC] T \
-    [list $n_mn3 $mn3_w $mn3_l $mn3_ng {VSS NO} NB] T]
-lassign [iref_layout p $y0 [finger $mn3] $pair_items {VSS IOUT NO} {NC NB}] left right
-set strip_top [expr {[line_below $y0 2] - 0.8}]
+set pair_below {VSS IOUT NO}
+set pair [iref_layout p $y0 [finger $mn3] [list T [list $n_mn3c $mn3c_w $mn3c_l $mn3c_ng {NO IOUT} NC] T \
+    [list $n_mn3 $mn3_w $mn3_l $mn3_ng {VSS NO} NB] T] $pair_below {NC NB}]
+lassign $pair left right
+set strip_top [expr {[line_below $y0 [expr {[llength $pair_below] - 1}]] - 0.8}]   ;# 0.8 um under the lowest line
 ptap $left [expr {$strip_top - 0.8}] $right $strip_top
-foreach x [lindex [lay $iref_x $pair_items] 1] {
+foreach x [lindex $pair 4] {
     lrect m1 [expr {$x - 0.15}] [expr {$strip_top - 0.6}] [expr {$x + 0.15}] [line_below $y0 0]
 }
 
